@@ -1,0 +1,42 @@
+* leakage.sp  off-channel leakage into the selected input, cut off and grounded
+
+.param ramp_us=100 rst_us=300 vref_v=0.5
+.include rig/mux8_logic.spice
+.option gmin=1e-15 abstol=1e-15
+
+* ------------------------------------------------------------------------------
+* Channel 0 at 0.6 V, the others at 0 V
+* ------------------------------------------------------------------------------
+visel src0 0 0.6
+vsrc1 src1 0 0
+vsrc2 src2 0 0
+vsrc3 src3 0 0
+vsrc4 src4 0 0
+vsrc5 src5 0 0
+vsrc6 src6 0 0
+vsrc7 src7 0 0
+vaddr0 addr_src0 0 0
+vaddr1 addr_src1 0 0
+vaddr2 addr_src2 0 0
+ven en_src 0 pwl(0 0 0.1m {vdd})
+
+* ------------------------------------------------------------------------------
+* The same switches with their off gates at ground
+* ------------------------------------------------------------------------------
+* A second switch bank whose vneg pin is held at vss, run alongside.
+viref rsrc0 0 0.6
+rrin0 rsrc0 rin0 10k
+crcom rcom 0 2p
+vrsel rsel 0 pwl(0 0 {ramp_us * 1u} {vdd})
+xref rin0 0 0 0 0 0 0 0 rcom 0 rsel rsel rsel rsel rsel rsel rsel 0 vdd 0 switch_bank
+
+.control
+save v(vdd) v(xdut.vneg) v(below) i(visel) i(viref)
+tran 1u 11m
+let isel = -i(visel)
+let iref = -i(viref)
+wrdata leakage.txt v(vdd) v(xdut.vneg) v(below) isel iref
+meas tran vneg_end find v(xdut.vneg) at=10.9m
+print vneg_end
+.endc
+.end

@@ -1,0 +1,20 @@
+* regulation.sp  limit cycle of the pump output at trim 7
+
+.param ramp_us=100 vref_v=0.5 chan_a=0 chan_b=0 t_change_us=10000
+.include rig/mux8_held.spice
+
+vsrc0 src0 0 0.6
+vsrc1 src1 0 0
+vsrc2 src2 0 0
+vsrc3 src3 0 0
+vsrc4 src4 0 0
+vsrc5 src5 0 0
+vsrc6 src6 0 0
+vsrc7 src7 0 0
+
+.control
+save v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b)
+tran 1u 4m
+wrdata regulation.txt v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b)
+.endc
+.end
