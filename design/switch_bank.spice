@@ -28,8 +28,8 @@ XS7 in7 com gate7 vss mux_switch
 * ------------------------------------------------------------------------------
 * Wells and wire loads
 * ------------------------------------------------------------------------------
-* driver p-well over deep n-well, about 40 x 12 um
-XDPW vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=480 perim=104
+* driver p-well over deep n-well, about 40 x 12 um (this model takes SI units)
+XDPW vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=480e-12 perim=104e-6
 * com bus over eight channels, estimated
 CCOM com vss 30f
 * vneg bus along the drivers, estimated
