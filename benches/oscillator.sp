@@ -1,6 +1,7 @@
 * oscillator.sp  ring_osc frequency against trim code
 
 .include ../design/ring_osc.spice
+.include ../design/level_detector.spice
 
 * ------------------------------------------------------------------------------
 * Supply, bias and loads
@@ -9,8 +10,10 @@ vdd vdd 0 {vdd}
 vref vrefs 0 0.5
 rref vrefs vref 100k
 * the detector's ibias device
-* stand-in for the detector's ibias device until the bench instantiates it
-ibsink ibias 0 1.5n
+* the detector, vneg held above its trip level
+vnegs negs 0 0
+rnegs negs vneg 100k
+xdet vneg vref det_below ibias vdd 0 level_detector
 ven en_ns 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
 ren en_ns en_n 1k
 vt0 t0s 0 0

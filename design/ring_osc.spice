@@ -35,16 +35,21 @@ XNS out nbias n2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.5
 .ends ring_gate
 
 * ------------------------------------------------------------------------------
-* Phase buffer, starved so that its slow input edge draws no crossbar current
+* Phase buffer, a starved AND of two ring taps
 * ------------------------------------------------------------------------------
-.subckt phase_buffer in out pbias nbias vdd vss
-* predriver at ten to seventeen times the stage current, for a fast driver input
-* The hvt pfet scales with length, not width, in weak inversion (sizing table),
+* The AND of two taps two stages apart is high for 108 degrees of the period,
+* so phi1 and phi2 never overlap high. Overlap would short vneg to vss through
+* all three transfer devices.
+.subckt phase_buffer in1 in2 out pbias nbias vdd vss
+* starved NAND at ten to seventeen times the stage current, for a fast driver input
+* The hvt pfet scales with length, not width, in weak inversion (mirror table),
 * so its ratios are set by short channels and the nfet's by width.
-XPA p1 in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNA n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA1 p1 in1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA2 p1 in2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA1 n1 in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA2 n0 in2 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPAS mid pbias p1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNAS mid nbias n1 vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XNAS mid nbias n0 vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * driver at about thirty times, near 2 us on the pumping capacitor at tt, code 4
 XPB p2 mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB n2 mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,8 +63,8 @@ XNBS out nbias n2 vss sky130_fd_pr__nfet_01v8 w=12.6 l=4 nf=1 ad=3.654 as=3.654 
 * ------------------------------------------------------------------------------
 .subckt ring_osc en_n trim0 trim1 trim2 ibias phi1 phi2 vdd vss
 
-* reference diode, carries the detector's ibias
-XPREF ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference diode, carries the detector's ibias, five times a leg (mirror table)
+XPREF ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim legs, base leg plus 1, 2 and 4, summed into the nbias diode
 XPL0 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,9 +96,9 @@ XS2 o1 o2 pbias nbias vdd vss ring_stage
 XS3 o2 o3 pbias nbias vdd vss ring_stage
 XS4 o3 o4 pbias nbias vdd vss ring_stage
 
-* phases from adjacent stages, so phi2 is phi1 inverted one stage later
-XB1 o3 phi1 pbias nbias vdd vss phase_buffer
-XB2 o4 phi2 pbias nbias vdd vss phase_buffer
+* phases, o0 and o2 high together for phi1, o1 and o3 for phi2
+XB1 o0 o2 phi1 pbias nbias vdd vss phase_buffer
+XB2 o1 o3 phi2 pbias nbias vdd vss phase_buffer
 
 * wire loads, estimated
 CW0 o0 vss 2f
