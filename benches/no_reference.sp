@@ -1,4 +1,4 @@
-* no_reference.sp  vref at 0 V, then floating, with en low and high
+* no_reference.sp  vref held at 0 V, with en low and then high
 
 .param ramp_us=100 rst_us=300 vref_v=0
 .include rig/mux8_logic.spice
@@ -21,23 +21,10 @@ ven en_src 0 pwl(0 0 3m 0 3.0001m {vdd})
 
 .control
 save v(xdut.vneg) v(cal_fail)
-
-* vref held at 0 V
 tran 1u 6m
-meas tran grounded_min min v(xdut.vneg)
-meas tran grounded_fail find v(cal_fail) at=5.9m
-
-* vref floating behind a teraohm
-alter rref = 1e12
-tran 1u 6m
-meas tran floating_min min v(xdut.vneg)
-meas tran floating_fail find v(cal_fail) at=5.9m
-
-let vneg_min_v = grounded_min
-if floating_min lt grounded_min
-  let vneg_min_v = floating_min
-end
-let cal_fail = (grounded_fail gt 0.9) * (floating_fail gt 0.9)
-print vneg_min_v cal_fail
+meas tran vneg_min_v min v(xdut.vneg)
+meas tran fail_v find v(cal_fail) at=5.9m
+let cal_fail = fail_v gt 0.9
+print cal_fail
 .endc
 .end

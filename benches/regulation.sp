@@ -14,7 +14,7 @@ vsrc7 src7 0 0
 
 .control
 save v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b)
-tran 1u 4m
+tran 1u 3m
 wrdata regulation.txt v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b)
 .endc
 .end

@@ -79,3 +79,14 @@ def test_startup_after_supply(tmp_path):
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
     assert post.main(["system", "--dir", str(tmp_path)]) == 1
     assert post.main(["settling", "--dir", str(tmp_path)]) == 1
+
+
+def test_leakage_without_limit_cycles_averages_the_window(tmp_path):
+    time = np.linspace(0, 11e-3, 11001)
+    vdd = np.full_like(time, 1.8)
+    quiet = np.zeros_like(time)
+    write(tmp_path / "leakage.txt", [time, vdd, quiet - 0.49, quiet, quiet + 3e-12, quiet + 30e-12])
+    figures = post.leakage(tmp_path)
+    assert figures["cycles"] == 0
+    assert figures["leak_pa"] == pytest.approx(3.0)
+    assert figures["reduction"] == pytest.approx(10.0)

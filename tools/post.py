@@ -65,24 +65,32 @@ def walk(folder, start=10.2e-3, slot=100e-6, channels=8):
     return figures
 
 
+def averaging_window(columns, start, stop):
+    """Whole limit cycles in [start, stop], or the whole window with a count of 0 where the loop does not cycle."""
+    edges = wf.crossings(columns["time"], columns["below"], supply_level(columns) / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        return start, stop, 0
+    return float(edges[0]), float(edges[-1]), len(edges) - 1
+
+
 def leakage(folder, start=CALIBRATION_END, stop=None):
     columns = wf.read_wrdata(folder / "leakage.txt", ["vdd", "vneg", "below", "isel", "iref"])
     stop = stop or float(columns["time"][-1])
-    edges = wf.whole_cycles(columns["time"], columns["below"], supply_level(columns), start, stop)
-    cut = wf.time_average(columns["time"], columns["isel"], edges[0], edges[-1])
-    grounded = wf.time_average(columns["time"], columns["iref"], edges[0], edges[-1])
+    first, last, cycles = averaging_window(columns, start, stop)
+    cut = wf.time_average(columns["time"], columns["isel"], first, last)
+    grounded = wf.time_average(columns["time"], columns["iref"], first, last)
     if cut <= 0 or grounded <= 0:
         raise wf.WaveformError(f"leakage flows out of the selected input ({cut:.3g} A, {grounded:.3g} A)")
-    return {"leak_pa": cut * 1e12, "grounded_pa": grounded * 1e12, "reduction": grounded / cut,
-            "cycles": len(edges) - 1}
+    return {"leak_pa": cut * 1e12, "grounded_pa": grounded * 1e12, "reduction": grounded / cut, "cycles": cycles}
 
 
 def supply(folder, start=CALIBRATION_END, stop=None):
     columns = wf.read_wrdata(folder / "supply.txt", ["vdd", "below", "idd"])
     stop = stop or float(columns["time"][-1])
-    edges = wf.whole_cycles(columns["time"], columns["below"], supply_level(columns), start, stop)
-    current = wf.time_average(columns["time"], columns["idd"], edges[0], edges[-1])
-    return {"idd_na": current * 1e9, "cycles": len(edges) - 1}
+    first, last, cycles = averaging_window(columns, start, stop)
+    current = wf.time_average(columns["time"], columns["idd"], first, last)
+    return {"idd_na": current * 1e9, "cycles": cycles}
 
 
 def settling(folder, change):

@@ -2,13 +2,14 @@
 * mux8_common.spice  mux8 with supply, reference, inputs and ADC load
 * ==============================================================================
 .include ../../design/mux8.spice
+.param vref_ohm=100k
 
 * ------------------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------------------
 vdd vdd 0 pwl(0 0 {ramp_us * 1u} {vdd})
 vref vref_src 0 {vref_v}
-rref vref_src vref 100k
+rref vref_src vref {vref_ohm}
 
 * ------------------------------------------------------------------------------
 * Inputs through the sensor impedance, and the ADC load
