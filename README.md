@@ -46,7 +46,31 @@ rtl/ and runs in ngspice's d_cosim behind the kit buffers.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim` runs of the schematic (no layout is extracted yet) on
+2026-12-22, one bench at one corner. The figures of the CI run of `signoff run` are printed by
+`.ci/run` and left in build/signoff/mux8/spec/table.md.
+
+| Row | Limit | Bench | Corner | Value (schematic) |
+|---|---|---|---|---|
+| function_typical | at most 0.6 mV | walk | tt | 1.1e-06 mV |
+| function_corners | at most 0.6 mV | system | tt | 1e-08 mV |
+| pump_output | -0.70 to -0.35 V | system | tt | -0.502 V |
+| calibration_time | at most 10 ms | system | tt | 6.91 ms (held code 6) |
+| on_resistance | at most 2 kOhm | on_resistance | ss | 733 Ohm |
+| settling | at most 2 us | settling | tt | 0.198 us |
+| leakage_reduction_typical (stretch) | at least 20 | leakage | tt, 27 C | 204 |
+| leakage (27 C, not the row's 70 C) | at most 200 pA | leakage | tt, 27 C | 0.036 pA |
+| supply_current | at most 100 nA | supply | tt | 135 nA, unmet |
+| startup | at most 200 us | startup | tt, 1 us and 1 ms ramps | 183 us and 31 us |
+| regulation ripple | at most 100 mV | regulation | tt | 26 mV over 22 limit cycles |
+| pump_forward_bias (own row) | at most 250 mV | regulation | tt | 451 mV, unmet |
+| no_reference_vneg, floating_reference_vneg (own rows) | at least -0.1 V | no_reference, floating_reference | ff | 0.0 V, cal_fail raised in both |
+
+At tt the loop regulates VNEG at -0.50 V with 26 mV of ripple. At tt and 70 C the pump cannot reach the
+detector's trip level, so VNEG stays near -0.49 V without limit cycles and the search ends with cal_fail.
+The pump delivers only about 1 nA at 50 kHz and -0.5 V (pump bench, tt), because its flying nodes are
+unclamped while both phases are low, and its nodes then reach 0.45 V below the p-well. Both faults stand
+in signoff/pending.
 
 ## 4. Use
 
