@@ -90,3 +90,13 @@ def test_leakage_without_limit_cycles_averages_the_window(tmp_path):
     assert figures["cycles"] == 0
     assert figures["leak_pa"] == pytest.approx(3.0)
     assert figures["reduction"] == pytest.approx(10.0)
+
+
+def test_system_without_limit_cycles_leaves_vneg_unmeasured(tmp_path):
+    time = np.linspace(0, 11e-3, 11001)
+    quiet = np.zeros_like(time)
+    done = np.where(time > 5e-3, 1.8, 0.0)
+    write(tmp_path / "system.txt", [time, np.full_like(time, 1.8), quiet - 0.49, quiet, done, quiet + 0.6, quiet + 0.6])
+    figures = post.system(tmp_path)
+    assert "vneg_v" not in figures
+    assert figures["cal_done_ms"] == pytest.approx(5.0, abs=0.01)

@@ -21,7 +21,10 @@ def supply_level(columns):
 
 def supply_ready(columns):
     """Time at which the supply first reaches 90 % of its final level."""
-    return float(wf.crossings(columns["time"], columns["vdd"], 0.9 * supply_level(columns))[0])
+    level = 0.9 * supply_level(columns)
+    if columns["vdd"][0] >= level:
+        return float(columns["time"][0])
+    return float(wf.crossings(columns["time"], columns["vdd"], level)[0])
 
 
 def cal_done_time(columns):
@@ -40,12 +43,24 @@ def regulated(columns, start, stop):
 # Benches
 # ------------------------------------------------------------------------------
 def system(folder):
+    """Each figure on its own, so that a loop that never cycles leaves only vneg_v unmeasured."""
     columns = wf.read_wrdata(folder / "system.txt", ["vdd", "vneg", "below", "cal_done", "com", "in0"])
-    ready, done = supply_ready(columns), cal_done_time(columns)
-    mean, ripple, cycles = regulated(columns, done, CALIBRATION_END)
+    ready = supply_ready(columns)
     error = abs(columns["com"][-1] - columns["in0"][-1])
-    return {"vneg_v": mean, "ripple_mv": ripple * 1e3, "cycles": cycles,
-            "cal_done_ms": (done - ready) * 1e3, "channel_error_mv": error * 1e3}
+    figures = {"channel_error_mv": error * 1e3}
+    try:
+        done = cal_done_time(columns)
+    except wf.WaveformError as missing:
+        print(f"not measured: cal_done_ms, vneg_v ({missing})", file=sys.stderr)
+        return figures
+    figures["cal_done_ms"] = (done - ready) * 1e3
+    try:
+        mean, ripple, cycles = regulated(columns, done, CALIBRATION_END)
+    except wf.WaveformError as missing:
+        print(f"not measured: vneg_v ({missing})", file=sys.stderr)
+        return figures
+    figures |= {"vneg_v": mean, "ripple_mv": ripple * 1e3, "cycles": cycles}
+    return figures
 
 
 def walk(folder, start=10.2e-3, slot=100e-6, channels=8):
