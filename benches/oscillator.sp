@@ -9,7 +9,6 @@
 vdd vdd 0 {vdd}
 vref vrefs 0 0.5
 rref vrefs vref 100k
-* the detector's ibias device
 * the detector, vneg held above its trip level
 vnegs negs 0 0
 rnegs negs vneg 100k

@@ -82,9 +82,9 @@ def walk(folder, start=10.2e-3, slot=100e-6, channels=8):
 
 def averaging_window(columns, start, stop):
     """Whole limit cycles in [start, stop], or the whole window with a count of 0 where the loop does not cycle."""
-    edges = wf.crossings(columns["time"], columns["below"], supply_level(columns) / 2)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 2:
+    try:
+        edges = wf.whole_cycles(columns["time"], columns["below"], supply_level(columns), start, stop)
+    except wf.WaveformError:
         return start, stop, 0
     return float(edges[0]), float(edges[-1]), len(edges) - 1
 
