@@ -55,123 +55,121 @@ module cal_sar (
     // Search
     // -------------------------------------------------------------------------
     // Edge k is the k-th rising edge of cal_clk after reset (the first is 0),
-    // and the check of the period that starts at edge k is decided at edge k+2.
-    // The decisions at edges 0 and 1 read flags from before edge 0 and are
-    // ignored. After every code change the next decision belongs to the old
-    // code and is ignored, and after a failing check one more is ignored so
-    // that the stronger code can pump VNEG down. Periods from a code change to
-    // the next:
+    // and the check of the period that starts at edge k is decided at edge
+    // k+2. The decisions at edges 0 and 1 read flags from before edge 0, and
+    // the first decision after a code change belongs to the old code, so all
+    // three are ignored.
     //
-    //   step                  every check passes    fails at check n
-    //   trial after a pass    4                     1 + n
-    //   trial after a fail    5                     2 + n
-    //   code-7 checks         5                     2 + n
+    // A code is accepted after three passing checks in a row in which the loop
+    // also recovered once: a period with below released followed by a later
+    // period with below asserted. A code too weak for the load can pass three
+    // checks on the reservoir's charge alone, but it never brings below back.
     //
-    // The first trial counts as one after a pass. The wait ends at edge 2 + k
-    // when period k holds the first passing check after an above period, and
-    // times out at edge 9. With k = 1, cal_done rises at edge 15 when every
-    // trial passes and at edge 16 when every trial fails at its first check.
+    // Code 7 is accepted first, in the wait that follows reset, so a late or
+    // repeated reset that finds the loop regulating starts the search at once.
+    // The wait times out with cal_fail at edge 9, after eight periods. A trial
+    // takes at most four periods and starts straight after the decision that
+    // ends the one before, so when code 7 is accepted at edge 6 cal_done rises
+    // by edge 18 on every path. cal_fail is final when cal_done rises.
     typedef enum logic [1:0] {
         WAIT,
         TRIAL,
-        CONFIRM,
         HOLD
     } state_t;
 
     state_t     state;
     logic [1:0] bit_index;
-    logic [1:0] ignore;
+    logic       ignore;
+    logic       starting;
     logic [1:0] passes;
-    logic [2:0] periods;
-    logic       seen_above;
+    logic [3:0] periods;
+    logic       released;
+    logic       recovered;
 
     logic [2:0] bit_mask, next_mask, failed_code;
+    logic       accepted;
 
     assign bit_mask    = 3'b001 << bit_index;
     assign next_mask   = bit_mask >> 1;
     assign failed_code = trim | bit_mask;
+    assign accepted    = pass && passes == 2'd2 && (recovered || released);
 
     always_ff @(posedge cal_clk or negedge rst_n)
         if (!rst_n) begin
-            state      <= WAIT;
-            trim       <= 3'd7;
-            bit_index  <= 2'd2;
-            ignore     <= 2'd2;
-            passes     <= 2'd0;
-            periods    <= 3'd0;
-            seen_above <= 1'b0;
-            cal_done   <= 1'b0;
-            cal_fail   <= 1'b0;
-        end else if (ignore != 2'd0) begin
-            ignore <= ignore - 2'd1;
-        end else begin
+            state     <= WAIT;
+            trim      <= 3'd7;
+            bit_index <= 2'd2;
+            ignore    <= 1'b1;
+            starting  <= 1'b1;
+            passes    <= 2'd0;
+            periods   <= 4'd0;
+            released  <= 1'b0;
+            recovered <= 1'b0;
+            cal_done  <= 1'b0;
+            cal_fail  <= 1'b0;
+        end else if (starting) begin
+            starting <= 1'b0;
+        end else if (ignore) begin
+            ignore <= 1'b0;
+        end else if (state != HOLD) begin
+            if (state == WAIT)
+                periods <= periods + 4'd1;
+
+            // recovery, a release seen before this passing check
+            if (pass && released)
+                recovered <= 1'b1;
+            if (above)
+                released <= 1'b1;
+
+            if (!pass) begin
+                passes    <= 2'd0;
+                recovered <= 1'b0;
+                released  <= above;
+            end else if (!accepted) begin
+                passes <= (passes == 2'd2) ? 2'd2 : passes + 2'd1;
+            end
+
             case (state)
 
-                // Above, then a passing check in a later period
+                // Code 7, three passing checks with a recovery
                 WAIT: begin
-                    if (above)
-                        seen_above <= 1'b1;
-                    if (seen_above && pass) begin
-                        state  <= TRIAL;
-                        trim   <= 3'b011;
-                        ignore <= 2'd1;
-                        passes <= 2'd0;
-                    end else if (periods == 3'd7) begin
+                    if (accepted) begin
+                        state     <= TRIAL;
+                        trim      <= 3'b011;
+                        ignore    <= 1'b1;
+                        passes    <= 2'd0;
+                        released  <= 1'b0;
+                        recovered <= 1'b0;
+                    end else if (periods == 4'd7) begin
                         state    <= HOLD;
                         cal_done <= 1'b1;
                         cal_fail <= 1'b1;
-                    end else begin
-                        periods <= periods + 3'd1;
                     end
                 end
 
                 // Successive approximation
                 TRIAL: begin
-                    if (!pass) begin
-                        passes <= 2'd0;
-                        ignore <= 2'd2;
+                    if (!pass || accepted || passes == 2'd2) begin
+                        ignore    <= 1'b1;
+                        passes    <= 2'd0;
+                        released  <= 1'b0;
+                        recovered <= 1'b0;
                         if (bit_index == 2'd0) begin
-                            trim <= failed_code;
-                            if (failed_code == 3'd7) begin
-                                state <= CONFIRM;
-                            end else begin
-                                state    <= HOLD;
-                                cal_done <= 1'b1;
-                            end
+                            state    <= HOLD;
+                            cal_done <= 1'b1;
+                            if (!accepted)
+                                trim <= failed_code;
+                        end else if (accepted) begin
+                            trim      <= trim & ~next_mask;
+                            bit_index <= bit_index - 2'd1;
                         end else begin
                             trim      <= failed_code & ~next_mask;
                             bit_index <= bit_index - 2'd1;
                         end
-                    end else if (passes == 2'd2) begin
-                        passes <= 2'd0;
-                        ignore <= 2'd1;
-                        if (bit_index == 2'd0) begin
-                            state    <= HOLD;
-                            cal_done <= 1'b1;
-                        end else begin
-                            trim      <= trim & ~next_mask;
-                            bit_index <= bit_index - 2'd1;
-                        end
-                    end else begin
-                        passes <= passes + 2'd1;
                     end
                 end
 
-                // Code 7 has no stronger code to fall back on
-                CONFIRM: begin
-                    if (!pass) begin
-                        state    <= HOLD;
-                        cal_done <= 1'b1;
-                        cal_fail <= 1'b1;
-                    end else if (passes == 2'd2) begin
-                        state    <= HOLD;
-                        cal_done <= 1'b1;
-                    end else begin
-                        passes <= passes + 2'd1;
-                    end
-                end
-
-                HOLD: ;
+                default: ;
 
             endcase
         end

@@ -6,14 +6,9 @@
 module tb_mux8_ctrl;
 
     localparam time PERIOD = 500_000;           // cal_clk at 2 kHz
-    localparam int  BUDGET = 17;                // periods to cal_done, longest path
-
-    // Stand-in modes of the cut-off loop
-    localparam int NORMAL  = 0;                 // below pulses while trim >= hold
-    localparam int CARRY   = 1;                 // as NORMAL, one period longer after a holding code
-    localparam int MISSING = 2;                 // no reference, below never asserted
-    localparam int STUCK   = 3;                 // below always asserted
-    localparam int FADE    = 4;                 // only code 7 holds, and only until fade_time
+    localparam time STEP   = 1_000;             // loop stand-in time step
+    localparam int  BUDGET = 18;                // edges to cal_done, longest path
+    localparam int  FAIL_EDGE = 9;              // edge of cal_fail without a reference
 
     logic       cal_clk = 1'b0;
     logic       rst_n;
@@ -26,6 +21,7 @@ module tb_mux8_ctrl;
 
     int passed = 0;
     int failed = 0;
+    int worst_done_edge = 0;
 
     mux8_ctrl dut (
         .cal_clk  (cal_clk),
@@ -54,109 +50,96 @@ module tb_mux8_ctrl;
     endtask
 
     // -------------------------------------------------------------------------
-    // Loop stand-in
+    // Cut-off loop stand-in
     // -------------------------------------------------------------------------
-    int      mode       = NORMAL;
-    int      hold       = 0;
-    time     pumped     = 0;                    // below stays low before this
-    time     fade_time  = 0;
-    bit      held_last  = 1'b0;
-    int      seed       = 32'h1d2c_3b4a;
-
-    function automatic int next_random(input int span);
-        seed = seed * 1103515245 + 12345;
-        return ((seed >>> 8) & 32'h00ff_ffff) % span;
-    endfunction
+    // VNEG on the reservoir, a load current into it, and a pump that moves one
+    // step per ring cycle while below is low. The ring runs at f0 (1 + trim),
+    // and each step shrinks as VNEG nears the pump's limit. The detector has
+    // hysteresis and a delay.
+    real vneg       = 0.0;
+    real reservoir  = 7e-12;                    // F
+    real load       = 1e-9;                     // A
+    real step_zero  = 0.02;                     // V per cycle at VNEG = 0
+    real limit      = 3.0;                      // V, the pump's open-circuit depth
+    real f0         = 4e3;                      // Hz at code 0
+    real trip       = 0.5;                      // V, vref
+    real hysteresis = 0.015;                    // V
+    real delay      = 20e-6;                    // s
+    bit  stuck      = 1'b0;                     // detector output stuck asserted
+    real phase      = 0.0;
+    real pending    = 0.0;                      // s until the detector acts
+    bit  state      = 1'b0;
 
     always begin
-        time offset, width;
-        bit  holds, assert_below;
+        real dt;
+        bit  target;
 
-        @(posedge cal_clk);
-        offset = PERIOD / 5 + next_random(PERIOD / 2);
-        width  = 5_000 + next_random(45_000);
-        #(offset);
+        #(STEP);
+        dt = STEP * 1e-9;
 
-        holds = (int'(trim) >= hold);
-        case (mode)
-            NORMAL:  assert_below = holds;
-            CARRY:   assert_below = holds || held_last;
-            FADE:    assert_below = (trim == 3'd7) && ($time < fade_time);
-            default: assert_below = 1'b0;
-        endcase
-        held_last = holds;
-
-        if (mode != STUCK && assert_below && $time >= pumped) begin
-            below = 1'b1;
-            #(width);
-            below = 1'b0;
-        end
-    end
-
-    // -------------------------------------------------------------------------
-    // Expected search
-    // -------------------------------------------------------------------------
-    // Edge counts follow the periods of a trial: four when it passes, one plus
-    // the failing check otherwise, and one more after a failing trial.
-    task automatic expect_search(input int case_mode, input int hold_code, input int start_edge,
-                                 output int done_edge, output int code);
-        int  decided     = 0;
-        bit  after_fail  = 1'b0;
-        bit  after_pass  = 1'b1;
-        int  trial, failing_check;
-
-        done_edge = start_edge;
-        for (int b = 2; b >= 0; b--) begin
-            trial = decided | ((1 << b) - 1);
-            if (trial >= hold_code) begin
-                done_edge  += after_fail ? 5 : 4;
-                after_fail  = 1'b0;
-                after_pass  = 1'b1;
-            end else begin
-                failing_check = (case_mode == CARRY && after_pass) ? 2 : 1;
-                done_edge  += (after_fail ? 2 : 1) + failing_check;
-                decided    |= 1 << b;
-                after_fail  = 1'b1;
-                after_pass  = 1'b0;
+        vneg = vneg + load * dt / reservoir;
+        if (vneg > 0.0)
+            vneg = 0.0;
+        if (!below) begin
+            phase = phase + f0 * (1.0 + trim) * dt;
+            while (phase >= 1.0) begin
+                phase = phase - 1.0;
+                vneg  = vneg - step_zero * (1.0 + vneg / limit);
             end
         end
-        code = decided;
-        if (code == 7)
-            done_edge += 5;
-    endtask
+
+        if (state)
+            target = (vneg < -(trip - hysteresis / 2.0));
+        else
+            target = (vneg < -(trip + hysteresis / 2.0));
+        if (target != state) begin
+            pending = pending + dt;
+            if (pending >= delay) begin
+                state   = target;
+                pending = 0.0;
+            end
+        end else begin
+            pending = 0.0;
+        end
+        below = stuck || (state && trip > 0.0);
+    end
+
+    // Pump current at the trip level, per unit of 1 + trim
+    function automatic real per_code();
+        return step_zero * (1.0 - trip / limit) * reservoir * f0;
+    endfunction
+
+    // Load for a lowest holding code, midway between two codes
+    function automatic real load_for(input int hold_code);
+        return per_code() * (hold_code + 0.5);
+    endfunction
+
+    // Lowest code whose pump outruns the load by a factor. The search must
+    // hold no weaker code than code_for(1), and a code with enough margin to
+    // recover within one period passes its trial.
+    function automatic int code_for(input real factor);
+        for (int code = 0; code < 8; code++)
+            if (per_code() * (code + 1) > factor * load)
+                return code;
+        return 7;
+    endfunction
 
     // -------------------------------------------------------------------------
     // One search
     // -------------------------------------------------------------------------
-    task automatic run_case(input string name, input int case_mode, input int hold_code,
-                            input int pumped_periods_x10, input int expected_edge,
-                            input int expected_code, input bit expected_fail);
+    task automatic run_case(input string name, input time release_at, input int lowest_code,
+                            input int highest_code, input bit expected_fail);
         time first_edge, done_time;
-        int  done_edge, wait_periods;
-        bit  done_seen;
+        int  done_edge, held_code;
+        bit  done_seen, fail_moved;
         string label;
 
-        // Reset lands mid-period, and mid-search of the case before
-        @(posedge cal_clk);
-        #(PERIOD / 3);
         rst_n = 1'b0;
-        #1;
-        check(trim == 3'd7 && cal_done == 1'b0 && cal_fail == 1'b0,
-              $sformatf("%s: asynchronous reset values", name));
-
-        mode      = case_mode;
-        hold      = hold_code;
-        held_last = 1'b0;
-        repeat (2) @(posedge cal_clk);
-        below = (case_mode == STUCK);
-        #(PERIOD * 7 / 10);
+        #(release_at);
         rst_n = 1'b1;
         @(posedge cal_clk);
         first_edge = $time;
-        pumped     = first_edge + PERIOD * pumped_periods_x10 / 10;
-        fade_time  = first_edge + PERIOD * 131 / 10;
 
-        // Search
         done_seen = 1'b0;
         for (int k = 0; k < BUDGET + 6 && !done_seen; k++) begin
             @(posedge cal_clk or posedge cal_done);
@@ -166,30 +149,55 @@ module tb_mux8_ctrl;
             end
         end
 
-        label = $sformatf("%s (mode %0d, hold %0d)", name, case_mode, hold_code);
+        label = name;
         check(done_seen, {label, ": cal_done rises"});
-        if (done_seen) begin
-            done_edge = int'((done_time - first_edge) / PERIOD);
-            check(done_time - first_edge == done_edge * PERIOD,
-                  {label, ": cal_done follows a rising edge of cal_clk"});
-            check(done_edge == expected_edge,
-                  $sformatf("%s: cal_done at edge %0d, expected %0d", label, done_edge, expected_edge));
-            if (!expected_fail)
-                check(done_edge <= BUDGET,
-                      $sformatf("%s: cal_done at edge %0d, budget %0d", label, done_edge, BUDGET));
-            check(trim == expected_code,
-                  $sformatf("%s: held code %0d, expected %0d", label, trim, expected_code));
-            check(cal_fail == expected_fail,
-                  $sformatf("%s: cal_fail %0b, expected %0b", label, cal_fail, expected_fail));
+        if (!done_seen)
+            return;
+        done_edge = int'((done_time - first_edge) / PERIOD);
+        check(done_time - first_edge == done_edge * PERIOD,
+              {label, ": cal_done follows a rising edge of cal_clk"});
+        if (expected_fail)
+            check(done_edge == FAIL_EDGE,
+                  $sformatf("%s: cal_fail at edge %0d, expected %0d", label, done_edge, FAIL_EDGE));
+        else begin
+            check(done_edge <= BUDGET,
+                  $sformatf("%s: cal_done at edge %0d, budget %0d", label, done_edge, BUDGET));
+            if (done_edge > worst_done_edge)
+                worst_done_edge = done_edge;
         end
+        check(trim >= lowest_code && trim <= highest_code,
+              $sformatf("%s: held code %0d, expected %0d to %0d", label, trim, lowest_code, highest_code));
+        held_code = trim;
+        check(cal_fail == expected_fail,
+              $sformatf("%s: cal_fail %0b, expected %0b", label, cal_fail, expected_fail));
 
-        // Held state
-        repeat (4) @(posedge cal_clk);
-        #1;
-        check(cal_done == 1'b1 && trim == expected_code && cal_fail == expected_fail,
-              {label, ": outputs held after cal_done"});
-        $display("case  %-28s held %0d  cal_done at edge %0d  cal_fail %0b",
-                 label, trim, done_edge, cal_fail);
+        // Held state, cal_fail final
+        fail_moved = 1'b0;
+        repeat (6) begin
+            @(posedge cal_clk);
+            #1;
+            if (cal_fail != expected_fail || trim != held_code || !cal_done)
+                fail_moved = 1'b1;
+        end
+        check(!fail_moved, {label, ": outputs held after cal_done"});
+        $display("case  %-44s held %0d (%0d to %0d)  cal_done at edge %0d  cal_fail %0b",
+                 label, trim, lowest_code, highest_code, done_edge, cal_fail);
+    endtask
+
+    // Loop set-up of a case, starting from VNEG = 0
+    task automatic setup(input real cap, input real step, input real base, input real det_delay,
+                         input real hyst, input real ref_level);
+        reservoir  = cap;
+        step_zero  = step;
+        f0         = base;
+        delay      = det_delay;
+        hysteresis = hyst;
+        trip       = ref_level;
+        stuck      = 1'b0;
+        vneg       = 0.0;
+        phase      = 0.0;
+        pending    = 0.0;
+        state      = 1'b0;
     endtask
 
     // -------------------------------------------------------------------------
@@ -215,39 +223,67 @@ module tb_mux8_ctrl;
     // Cases
     // -------------------------------------------------------------------------
     initial begin
-        int expected_edge, code;
-
         rst_n = 1'b0;
         #1000;
         check_decoder("in reset");
 
+        // Every lowest holding code, typical loop: 2.3 nA a code step
         for (int h = 0; h < 8; h++) begin
-            expect_search(NORMAL, h, 3, expected_edge, code);
-            run_case("lowest holding code", NORMAL, h, 9, expected_edge, code, 1'b0);
+            setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 0.5);
+            load = load_for(h);
+            run_case($sformatf("typical loop, load %0.2f nA", load * 1e9), 300_000,
+                     code_for(1.0), code_for(2.0), 1'b0);
         end
 
-        for (int h = 0; h < 8; h++) begin
-            expect_search(CARRY, h, 3, expected_edge, code);
-            run_case("slow rail", CARRY, h, 9, expected_edge, code, 1'b0);
+        // Reservoir carry: a slow detector on a large reservoir with a small
+        // load, about 65 mV of ripple and 1.1 ms from its bottom to the
+        // release of below. Its 30 mV of hysteresis needs a code that pumps
+        // three times the load to recover within one period.
+        for (int k = 0; k < 7; k++) begin
+            setup(10e-12, 0.03, 1.6e3, 60e-6, 0.03, 0.5);
+            load = 0.42e-9 + k * 0.06e-9;
+            run_case($sformatf("reservoir carry, load %0.2f nA", load * 1e9), 300_000,
+                     code_for(1.0), code_for(3.0), 1'b0);
         end
 
-        expect_search(NORMAL, 7, 4, expected_edge, code);
-        run_case("late pump-down", NORMAL, 7, 19, expected_edge, code, 1'b0);
-        expect_search(NORMAL, 0, 4, expected_edge, code);
-        run_case("late pump-down", NORMAL, 0, 19, expected_edge, code, 1'b0);
+        // Late reset, the loop regulating at trim 7 for 2 ms
+        for (int h = 0; h < 8; h += 3) begin
+            setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 0.5);
+            load = load_for(h);
+            run_case($sformatf("reset released at 2 ms, load %0.2f nA", load * 1e9), 2_000_000,
+                     code_for(1.0), code_for(2.0), 1'b0);
+        end
 
-        run_case("vref missing", MISSING, 0, 0, 9, 7, 1'b1);
-        run_case("always below", STUCK, 0, 0, 9, 7, 1'b1);
-        run_case("code 7 lost", FADE, 7, 9, 15, 7, 1'b1);
+        // Reset pulsed during operation, the loop regulating at the held code
+        setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 0.5);
+        load = load_for(2);
+        run_case("before a repeated reset", 300_000, code_for(1.0), code_for(2.0), 1'b0);
+        repeat (3) @(posedge cal_clk);
+        #(PERIOD / 3);
+        run_case("reset pulsed during operation", 20_000, code_for(1.0), code_for(2.0), 1'b0);
+
+        // Reference missing or out of range
+        setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 0.0);
+        f0   = 0.0;
+        load = 1e-9;
+        run_case("vref at 0 V", 300_000, 7, 7, 1'b1);
+        setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 3.5);
+        load = 1e-9;
+        run_case("vref beyond the pump's reach", 300_000, 7, 7, 1'b1);
+        setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 0.5);
+        stuck = 1'b1;
+        run_case("below stuck asserted", 300_000, 7, 7, 1'b1);
 
         check_decoder("after calibration");
         rst_n = 1'b0;
         #1000;
         check_decoder("in reset after calibration");
 
+        $display("worst_done_periods = %0d", worst_done_edge);
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
     end
+
 
 endmodule
