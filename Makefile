@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 
 include mk/cosim.mk
 
-.PHONY: all main test pytest logic-reset tables signoff clean
+.PHONY: all main test pytest logic-reset tables signoff crossings clean
 
 all: cosim
 
@@ -36,6 +36,19 @@ signoff: cosim
 
 tables:
 	$(PYTHON) tools/sizing.py
+
+# Block benches at the crossings of the supply, temperature and passive
+# ranges, run once outside CI; every line that signoff prints is kept.
+CROSSINGS := ss_high_supply ff_low_supply ss_low_passives ff_high_passives
+
+crossings:
+	@mkdir -p build/crossings
+	{ echo "# crossings.txt  written by make crossings, do not edit"; \
+	  for corner in $(CROSSINGS); do \
+	    echo "## $$corner"; \
+	    $(SIGNOFF) sim crossings/mux8_crossings.toml oscillator pump detector bank \
+	      --corner $$corner --out build/crossings/$$corner 2>&1 || echo "exit status $$?"; \
+	  done; } > doc/crossings.txt
 
 clean:
 	rm -rf build

@@ -1,11 +1,12 @@
-* floating_reference.sp  vref left floating, with en low and then high
+* floating_reference.sp  vref left floating from a given level, en low and then high
 
-.param ramp_us=100 rst_us=300 vref_v=0
+.param ramp_us=100 rst_us=300 vref_v=0 vref_share=0.5
 .include rig/mux8_logic.spice
 * the reference source is absent, leaving a teraohm of board leakage
 .param vref_ohm=1e12
 * pin capacitance of a floating vref, estimated
 cvref vref 0 100f
+.ic v(vref)={vref_share * vdd}
 
 vsrc0 src0 0 0.6
 vsrc1 src1 0 0
@@ -21,11 +22,12 @@ vaddr2 addr_src2 0 0
 * en low for the first 3 ms, then high
 ven en_src 0 pwl(0 0 3m 0 3.0001m {vdd})
 
-
 .control
-save v(xdut.vneg) v(cal_fail)
+save v(xdut.vneg) v(cal_fail) v(vref)
 tran 1u 6m
 meas tran vneg_min_v min v(xdut.vneg)
+meas tran vref_start_v find v(vref) at=1u
+meas tran vref_end_v find v(vref) at=5.9m
 meas tran fail_v find v(cal_fail) at=5.9m
 let cal_fail = fail_v gt 0.9
 print cal_fail

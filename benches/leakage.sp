@@ -31,11 +31,11 @@ vrsel rsel 0 pwl(0 0 {ramp_us * 1u} {vdd})
 xref rin0 0 0 0 0 0 0 0 rcom 0 rsel rsel rsel rsel rsel rsel rsel 0 vdd 0 switch_bank
 
 .control
-save v(vdd) v(xdut.vneg) v(below) i(visel) i(viref)
+save v(vdd) v(xdut.vneg) v(below) v(cal_fail) v(cal_done) i(visel) i(viref)
 tran 1u 11m
 let isel = -i(visel)
 let iref = -i(viref)
-wrdata leakage.txt v(vdd) v(xdut.vneg) v(below) isel iref
+wrdata leakage.txt v(vdd) v(xdut.vneg) v(below) v(cal_fail) v(cal_done) isel iref
 meas tran vneg_end find v(xdut.vneg) at=10.9m
 print vneg_end
 .endc

@@ -13,8 +13,13 @@ vsrc6 src6 0 0
 vsrc7 src7 0 0
 
 .control
-save v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b)
+* p-well nodes of the pump and its window shifters, for the forward bias
+save v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b) v(xdut.xpump.wx) v(xdut.xpump.wy)
++ v(xdut.xpump.xlsx.outb) v(xdut.xpump.xlsy.outb) v(xdut.xpump.xlsx.cuta) v(xdut.xpump.xlsx.cutb)
++ v(xdut.xpump.xlsy.cuta) v(xdut.xpump.xlsy.cutb)
 tran 1u 3m
-wrdata regulation.txt v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b)
+wrdata regulation.txt v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b) v(xdut.xpump.wx)
++ v(xdut.xpump.wy) v(xdut.xpump.xlsx.outb) v(xdut.xpump.xlsy.outb) v(xdut.xpump.xlsx.cuta)
++ v(xdut.xpump.xlsx.cutb) v(xdut.xpump.xlsy.cuta) v(xdut.xpump.xlsy.cutb)
 .endc
 .end

@@ -16,8 +16,8 @@ vsrc7 src7 0 0
 .tran 200n {stop_time}
 
 .control
-save v(vdd) v(xdut.phi1)
+save v(vdd) v(xdut.xpump.p1)
 run
-wrdata startup.txt v(vdd) v(xdut.phi1)
+wrdata startup.txt v(vdd) v(xdut.xpump.p1)
 .endc
 .end

@@ -18,9 +18,9 @@ vaddr2 addr_src2 0 0
 ven en_src 0 pwl(0 0 0.1m {vdd})
 
 .control
-save v(vdd) v(below) i(vdd)
+save v(vdd) v(below) v(cal_fail) v(cal_done) i(vdd)
 tran 1u 11m
 let idd = -i(vdd)
-wrdata supply.txt v(vdd) v(below) idd
+wrdata supply.txt v(vdd) v(below) v(cal_fail) v(cal_done) idd
 .endc
 .end

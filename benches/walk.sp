@@ -20,9 +20,9 @@ vaddr2 addr_src2 0 pwl(0 0 10.6m 0 10.6001m {vdd})
 ven en_src 0 pwl(0 0 0.1m {vdd})
 
 .control
-save v(com) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(cal_done)
+save v(vdd) v(cal_fail) v(com) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(cal_done)
 tran 1u 11m
-wrdata walk.txt v(com) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
+wrdata walk.txt v(vdd) v(cal_fail) v(com) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)
 meas tran done_at when v(cal_done)=0.9 rise=1
 print done_at
 .endc

@@ -1,40 +1,76 @@
 * ==============================================================================
-* charge_pump.spice  three-transistor negative pump with reservoir
+* charge_pump.spice  four-phase negative pump with reservoir
 * ==============================================================================
-* Every transfer device is a switch clocked from a phase, so that its channel
-* rather than its junction carries the displacement current of the slow
-* clock edges. N1 and N3 conduct while phi1 is high, N2 while phi2 is high.
-.subckt charge_pump phi1 phi2 vneg vdd vss
+* Each plate edge falls inside the gate window of the switch that holds its
+* flying node. Inside gx, N1 holds a at vss and N3 holds b at vneg while p1
+* rises and p2 falls. Inside gy, N2 joins a and b, and p2 rises before p1 falls
+* so that the joined node never dips below vneg.
+.include level_shifter.spice
+.include pwell_diode.spice
+
+.subckt charge_pump gx gy cap vneg vdd vss
+
+* ------------------------------------------------------------------------------
+* Gate windows, vneg to vdd
+* ------------------------------------------------------------------------------
+XLSX gx wx vneg vdd vss level_shifter
+XLSY gy wy vneg vdd vss level_shifter
 
 * ------------------------------------------------------------------------------
 * Transfer devices, isolated p-well at vneg
 * ------------------------------------------------------------------------------
-* one micron of length holds the off-phase reverse current near 0.1 nA at tt
-XN1 vss phi1 a vneg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2 a phi2 b vneg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3 b phi1 vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum devices, the plate current drops under 30 mV across them
+XN1 vss wx a vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 a wy b vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 b wx vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Pumping capacitors and reservoir
+* Plate drivers
 * ------------------------------------------------------------------------------
-* 0.22 pF each, 15 mV per cycle on the reservoir at -0.5 V
-XC1 a phi1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-XC2 b phi2 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-* reservoir, four 30 um squares for about 7 pF, forty times C1
-XC3A vneg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC3B vneg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC3C vneg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC3D vneg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Each stage is a small inverter between two long limiters whose gates sit
+* at the rails. Its switches are 0.5 um long, because the 0.15 um pfet leaks
+* 2 nA at ff, 70 C. The limiters set the plate edges and bound the crossbar
+* current of the p1 stage, whose input is the slow p2 plate, and keep the
+* long gates off the phase input. The p1 pull-down is half the p2 pull-up,
+* so p1 never falls faster than p2 rises while N2 joins a and b. The nfet
+* limiters are 5 V devices, because nfet_01v8 at L = 20 um has a negative
+* pclm at ss.
+* p2, inverse of cap, pulls up at 2.8 uA and down at 1.4 uA (tt, 1.6 and 0.8 at ss)
+XP2U p2u vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2P p2 cap p2u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2N p2 cap p2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2D p2d vdd p2m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2E p2m vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* p1, follows cap one stage after p2, pulls up and down at 1.4 uA (tt)
+XP1U p1u vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1P p1 p2 p1u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1N p1 p2 p1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1D p1d vdd p1m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1E p1m vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Wells and wire loads
+* Flying capacitors and reservoir
 * ------------------------------------------------------------------------------
-* p-well over deep n-well, about 20 x 10 um (this model takes SI units)
-XDPW vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=200e-12 perim=60e-6
-* bottom plates, estimated at 15 % of each capacitor
-CB1 phi1 vss 33f
-CB2 phi2 vss 33f
-* flying nodes, estimated
-CA a vss 3f
-CBN b vss 3f
+* 84.5 fF each, about 14 mV per cycle on the reservoir at -0.5 V, tt
+XC1 a p1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2 b p2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* reservoir, four 29.5 um squares for 7.0 pF
+XC3A vneg vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XC3B vneg vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XC3C vneg vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XC3D vneg vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+
+* ------------------------------------------------------------------------------
+* Well and wire loads
+* ------------------------------------------------------------------------------
+* p-well with the three transfer devices and both shifters, about 12 x 10 um
+XDPW vneg vdd pwell_diode area=120 perim=44
+* plate bottom plates, estimated at 15 % of each capacitor
+CB1 p1 vss 13f
+CB2 p2 vss 13f
+* flying nodes and gate windows, estimated
+CWA a vss 2f
+CWB b vss 2f
+CWX wx vss 1f
+CWY wy vss 1f
 .ends charge_pump

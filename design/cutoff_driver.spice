@@ -1,17 +1,28 @@
 * ==============================================================================
 * cutoff_driver.spice  triple-stacked gate driver, vdd or VNEG
 * ==============================================================================
-* The nfet stack sits in the isolated p-well at vneg. A selected channel has
-* its nfet gates at 0 V over sources at vneg, so that stack conducts at
-* VGS = |VNEG|; four-micron channels keep it in the tens of pA at ff, 70 C.
-.subckt cutoff_driver in out vneg vdd vss
-* pfet stack, weaker than the nfet stack for break-before-make
-XP1 p1 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 p2 in p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 out in p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.include level_shifter.spice
 
-* nfet stack, long channels against the on-channel leakage into vneg
-XN3 out in n2 vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 n2 in n1 vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 n1 in vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt cutoff_driver in out vneg vdd vss
+
+* ------------------------------------------------------------------------------
+* Input level shifter
+* ------------------------------------------------------------------------------
+* Both stacks take their gates from VNEG to vdd, so the selected driver's nfet
+* stack sits at VGS = 0 rather than at |VNEG| with its gates at vss.
+XLS in drive vneg vdd vss level_shifter
+
+* ------------------------------------------------------------------------------
+* Stacks
+* ------------------------------------------------------------------------------
+* pfet stack, weaker than the nfet stack for break-before-make. Two microns
+* of length cut the crossbar charge of each change to about a half (bank bench).
+XP1 p1  drive vdd vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 p2  drive p1  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 out drive p2  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* nfet stack in the isolated p-well at vneg, off at VGS = 0 behind the shifter
+XN3 out drive n2   vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 n2  drive n1   vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 n1  drive vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends cutoff_driver

@@ -12,8 +12,8 @@
 * Cut-off generator
 * ------------------------------------------------------------------------------
 XDET vneg vref det_below ibias vdd vss level_detector
-XOSC det_below trim_b0 trim_b1 trim_b2 ibias phi1 phi2 vdd vss ring_osc
-XPUMP phi1 phi2 vneg vdd vss charge_pump
+XOSC det_below trim_b0 trim_b1 trim_b2 ibias gx gy cap vdd vss ring_osc
+XPUMP gx gy cap vneg vdd vss charge_pump
 
 * ------------------------------------------------------------------------------
 * Channels

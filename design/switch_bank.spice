@@ -3,6 +3,7 @@
 * ==============================================================================
 .include mux_switch.spice
 .include cutoff_driver.spice
+.include pwell_diode.spice
 
 .subckt switch_bank in0 in1 in2 in3 in4 in5 in6 in7 com sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vneg vdd vss
 * ------------------------------------------------------------------------------
@@ -28,8 +29,8 @@ XS7 in7 com gate7 vss mux_switch
 * ------------------------------------------------------------------------------
 * Wells and wire loads
 * ------------------------------------------------------------------------------
-* driver p-well over deep n-well, about 40 x 12 um (this model takes SI units)
-XDPW vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=480e-12 perim=104e-6
+* driver and shifter p-well over deep n-well, about 40 x 12 um, in um2 and um
+XDPW vneg vdd pwell_diode area=480 perim=104
 * com bus over eight channels, estimated
 CCOM com vss 30f
 * vneg bus along the drivers, estimated

@@ -34,38 +34,63 @@ def cal_done_time(columns):
     return float(edges[0])
 
 
-def regulated(columns, start, stop):
+def calibrated(columns, level):
+    """Time of cal_done, provided that the search ended without cal_fail."""
+    if columns["cal_fail"][-1] > level / 2:
+        raise wf.WaveformError("the search ended with cal_fail")
+    return cal_done_time(columns)
+
+
+def regulated(columns, start, stop, least=1):
     """Mean, ripple and cycle count of vneg over the whole limit cycles that below marks."""
-    return wf.cycle_figures(columns["time"], columns["vneg"], columns["below"], supply_level(columns), start, stop)
+    mean, ripple, cycles = wf.cycle_figures(columns["time"], columns["vneg"], columns["below"],
+                                            supply_level(columns), start, stop)
+    if cycles < least:
+        raise wf.WaveformError(f"{cycles} whole limit cycles, {least} needed")
+    return mean, ripple, cycles
 
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-def system(folder):
-    """Each figure on its own, so that a loop that never cycles leaves only vneg_v unmeasured."""
-    columns = wf.read_wrdata(folder / "system.txt", ["vdd", "vneg", "below", "cal_done", "com", "in0"])
-    ready = supply_ready(columns)
-    error = abs(columns["com"][-1] - columns["in0"][-1])
-    figures = {"channel_error_mv": error * 1e3}
+SCAN_START = 10.0e-3
+SCAN_STOP = 11.0e-3
+
+
+def system(folder, name="system"):
+    """Figures of a calibrated run only; a failed search leaves every row without a value."""
+    names = ["vdd", "vneg", "below", "cal_done", "cal_fail", "com", "src0"]
+    columns = wf.read_wrdata(folder / f"{name}.txt", names)
+    level = supply_level(columns)
+    figures = {"cal_fail": float(columns["cal_fail"][-1] > level / 2)}
     try:
-        done = cal_done_time(columns)
+        done = calibrated(columns, level)
     except wf.WaveformError as missing:
-        print(f"not measured: cal_done_ms, vneg_v ({missing})", file=sys.stderr)
+        print(f"not measured: cal_done_ms, vneg_v, channel_error_mv ({missing})", file=sys.stderr)
         return figures
-    figures["cal_done_ms"] = (done - ready) * 1e3
+    figures["cal_done_ms"] = (done - supply_ready(columns)) * 1e3
+    figures["channel_error_mv"] = (columns["com"][-1] - columns["src0"][-1]) * 1e3
+    stop = float(columns["time"][-1])
     try:
-        mean, ripple, cycles = regulated(columns, done, CALIBRATION_END)
+        mean, ripple, cycles = regulated(columns, done, stop, least=2)
     except wf.WaveformError as missing:
         print(f"not measured: vneg_v ({missing})", file=sys.stderr)
         return figures
-    figures |= {"vneg_v": mean, "ripple_mv": ripple * 1e3, "cycles": cycles}
+    means = wf.cycle_means(columns["time"], columns["vneg"], columns["below"], level, done, stop)
+    figures |= {"vneg_v": mean, "ripple_mv": ripple * 1e3, "cycles": cycles,
+                "vneg_cycle_low_v": float(min(means)), "vneg_cycle_high_v": float(max(means))}
+    if done < SCAN_START and stop >= SCAN_STOP:
+        window = (columns["time"] >= SCAN_START) & (columns["time"] <= SCAN_STOP)
+        figures["scan_vneg_low_v"] = float(columns["vneg"][window].min())
+        figures["scan_vneg_high_v"] = float(columns["vneg"][window].max())
     return figures
 
 
 def walk(folder, start=10.2e-3, slot=100e-6, channels=8):
-    names = ["com"] + [f"in{k}" for k in range(channels)]
+    names = ["vdd", "cal_fail", "com"] + [f"src{k}" for k in range(channels)]
     columns = wf.read_wrdata(folder / "walk.txt", names)
+    if columns["cal_fail"][-1] > supply_level(columns) / 2:
+        raise wf.WaveformError("the search ended with cal_fail")
     time = columns["time"]
     errors = []
     for channel in range(channels):
@@ -73,26 +98,25 @@ def walk(folder, start=10.2e-3, slot=100e-6, channels=8):
         if sample > time[-1]:
             raise wf.WaveformError(f"the run ends before channel {channel} is sampled")
         com = float(wf.np.interp(sample, time, columns["com"]))
-        level = float(wf.np.interp(sample, time, columns[f"in{channel}"]))
+        level = float(wf.np.interp(sample, time, columns[f"src{channel}"]))
         errors.append((com - level) * 1e3)
     figures = {f"error_mv_{channel}": error for channel, error in enumerate(errors)}
     figures["worst_error_mv"] = wf.worst(errors)
     return figures
 
 
-def averaging_window(columns, start, stop):
-    """Whole limit cycles in [start, stop], or the whole window with a count of 0 where the loop does not cycle."""
-    try:
-        edges = wf.whole_cycles(columns["time"], columns["below"], supply_level(columns), start, stop)
-    except wf.WaveformError:
-        return start, stop, 0
+def calibrated_window(columns, start):
+    """Whole limit cycles from the later of cal_done and start to the end of a calibrated run."""
+    level = supply_level(columns)
+    done = calibrated(columns, level)
+    first = max(start, done)
+    edges = wf.whole_cycles(columns["time"], columns["below"], level, first, float(columns["time"][-1]))
     return float(edges[0]), float(edges[-1]), len(edges) - 1
 
 
-def leakage(folder, start=CALIBRATION_END, stop=None):
-    columns = wf.read_wrdata(folder / "leakage.txt", ["vdd", "vneg", "below", "isel", "iref"])
-    stop = stop or float(columns["time"][-1])
-    first, last, cycles = averaging_window(columns, start, stop)
+def leakage(folder, start=CALIBRATION_END):
+    columns = wf.read_wrdata(folder / "leakage.txt", ["vdd", "vneg", "below", "cal_fail", "cal_done", "isel", "iref"])
+    first, last, cycles = calibrated_window(columns, start)
     cut = wf.time_average(columns["time"], columns["isel"], first, last)
     grounded = wf.time_average(columns["time"], columns["iref"], first, last)
     if cut <= 0 or grounded <= 0:
@@ -100,12 +124,14 @@ def leakage(folder, start=CALIBRATION_END, stop=None):
     return {"leak_pa": cut * 1e12, "grounded_pa": grounded * 1e12, "reduction": grounded / cut, "cycles": cycles}
 
 
-def supply(folder, start=CALIBRATION_END, stop=None):
-    columns = wf.read_wrdata(folder / "supply.txt", ["vdd", "below", "idd"])
-    stop = stop or float(columns["time"][-1])
-    first, last, cycles = averaging_window(columns, start, stop)
-    current = wf.time_average(columns["time"], columns["idd"], first, last)
-    return {"idd_na": current * 1e9, "cycles": cycles}
+def supply(folder, start=CALIBRATION_END):
+    columns = wf.read_wrdata(folder / "supply.txt", ["vdd", "below", "cal_fail", "cal_done", "idd"])
+    first, last, cycles = calibrated_window(columns, start)
+    time, idd = columns["time"], columns["idd"]
+    current = wf.time_average(time, idd, first, last)
+    stopped, running, share = wf.split_by_flag(time, idd, columns["below"], supply_level(columns), first, last)
+    return {"idd_na": current * 1e9, "idd_stopped_na": stopped * 1e9, "idd_running_na": running * 1e9,
+            "running_share": share, "cycles": cycles}
 
 
 def settling(folder, change):
@@ -116,14 +142,23 @@ def settling(folder, change):
 
 
 def regulation(folder, start=None):
-    columns = wf.read_wrdata(folder / "regulation.txt", ["vdd", "vneg", "below", "a", "b"])
+    """Limit cycle at trim 7, and the forward bias of every p-well node written after vdd, vneg and below."""
+    path = folder / "regulation.txt"
+    wells = wf.column_count(path) - 3
+    if wells < 1:
+        raise wf.WaveformError(f"{path}: no p-well node")
+    columns = wf.read_wrdata(path, ["vdd", "vneg", "below"] + [f"well{k}" for k in range(wells)])
     stop = float(columns["time"][-1])
     start = start if start is not None else stop / 3
-    mean, ripple, cycles = regulated(columns, start, stop)
     # forward bias over the whole run, pump-down included
-    lowest = wf.np.minimum(columns["a"], columns["b"]) - columns["vneg"]
-    return {"vneg_v": mean, "ripple_mv": ripple * 1e3, "cycles": cycles,
-            "forward_bias_mv": max(0.0, -float(lowest.min())) * 1e3}
+    lowest = min(float((columns[f"well{k}"] - columns["vneg"]).min()) for k in range(wells))
+    figures = {"forward_bias_mv": max(0.0, -lowest) * 1e3}
+    try:
+        mean, ripple, cycles = regulated(columns, start, stop)
+    except wf.WaveformError as missing:
+        print(f"not measured: vneg_v, ripple_mv, cycles ({missing})", file=sys.stderr)
+        return figures
+    return figures | {"vneg_v": mean, "ripple_mv": ripple * 1e3, "cycles": cycles}
 
 
 def startup(folder):
@@ -133,7 +168,12 @@ def startup(folder):
     return {"clock_start_us": (edge - ready) * 1e6}
 
 
-BENCHES = {name: globals()[name] for name in ("system", "walk", "leakage", "supply", "settling", "regulation", "startup")}
+def late_reset(folder):
+    return system(folder, "late_reset")
+
+
+BENCHES = {name: globals()[name] for name in
+           ("system", "late_reset", "walk", "leakage", "supply", "settling", "regulation", "startup")}
 
 
 def main(argv=None):

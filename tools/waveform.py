@@ -36,6 +36,17 @@ def read_wrdata(path, names):
     return columns
 
 
+def column_count(path):
+    """Number of vectors in an ngspice wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2, max_rows=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if data.shape[1] % 2:
+        raise WaveformError(f"{path}: an odd number of columns")
+    return data.shape[1] // 2
+
+
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
@@ -84,6 +95,31 @@ def time_average(time, value, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     samples = np.interp(grid, time, value)
     return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def cycle_means(time, value, flag, supply, start, stop):
+    """Mean of value over each whole limit cycle in a window."""
+    edges = whole_cycles(time, flag, supply, start, stop)
+    return [time_average(time, value, first, last) for first, last in zip(edges[:-1], edges[1:])]
+
+
+def split_by_flag(time, value, flag, supply, start, stop):
+    """Means of value while a logic flag is high and while it is low, and the share of time it is low."""
+    time, value, flag = (np.asarray(column, float) for column in (time, value, flag))
+    if stop <= start:
+        raise WaveformError("an empty window has no average")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    high = np.interp(grid, time, flag) > supply / 2
+    widths = np.diff(grid)
+    middle = (samples[:-1] + samples[1:]) / 2
+    state = high[:-1] & high[1:]
+    low = ~high[:-1] & ~high[1:]
+    if widths[state].sum() <= 0 or widths[low].sum() <= 0:
+        raise WaveformError("the flag does not take both levels in the window")
+    high_mean = float(np.sum(middle[state] * widths[state]) / widths[state].sum())
+    low_mean = float(np.sum(middle[low] * widths[low]) / widths[low].sum())
+    return high_mean, low_mean, float(widths[low].sum() / widths.sum())
 
 
 def cycle_figures(time, value, flag, supply, start, stop):
