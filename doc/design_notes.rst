@@ -25,17 +25,6 @@ the mirror table), while a shorter channel raises the current strongly (L = 0.5 
 nfet scales with width as expected. The pfet ratios are now set by channel length, the nfet ratios by
 width, and phi1 swings rail to rail with a 1 us edge at tt, code 4.
 
-2. Switch bank
-==============
-
-2.1 Microamps into VNEG from the p-well diode
----------------------------------------------
-
-The p-well to deep n-well junction of the drivers was first given as area = 480 and perim = 104, in the
-micron units of the kit's MOSFETs, and VNEG drew 9.1 uA at every corner. The parasitic diode model
-takes its area and perimeter in SI units, and with 480e-12 m2 and 104e-6 m the bank draws 0.38 nA from
-VNEG at ff, 70 C.
-
 1.3 Pump output stuck near -0.2 V
 ---------------------------------
 
@@ -53,6 +42,67 @@ With the ring biased at the full detector current (about 3.7 nA at tt) it ran ne
 and 1 ms of the whole circuit took 4 CPU minutes. The ring's reference diode was shortened to L = 1 um,
 so each trim leg carries about a fifth of ibias, and 1 ms of the same bench took 66 CPU seconds.
 
+1.5 Phase generator edges and crossbar charge
+---------------------------------------------
+
+The first sharpening stage after each tap was starved on both sides with wide starved drains on its
+output, and gave edges of 240 to 390 ns and 74 nA of supply at tt. The tap readers, starved at six to
+nine times the ring current, took about 70 fC of crossbar charge a tap edge. The readers now run at
+the ring-stage current with small output nodes, and each phase leaves through a split-gate driver:
+two copies of its gate logic drive the output pfet and nfet separately, one starved at its pull-down
+and one at its pull-up, so the output devices are never on together.
+
+1.6 Unbalanced starved pair
+---------------------------
+
+With the starved pfet at 16.8 times the bias diode and the nfet at about four times, rising tap edges
+were five times faster than falling ones and the margin from gy to the cap edge fell to a third of a
+stage delay. The starved pfet and nfet are now balanced.
+
+1.7 hvt pfet bins that stop the simulator
+-----------------------------------------
+
+pfet_01v8_hvt at L = 0.5 or 0.6 um stops ngspice with a fatal model-parameter error at ss (negative
+Dsub or Pclm), which signoff's start-up file turns into a warning. The starved pfets are 0.8 to 1 um
+long, and the hvt pfet at 0.42 x 0.15 um, whose copy ratio moves from 133 to 1462 over the corners, is
+never used as a mirror.
+
+1.8 Enable flop cleared at the wrong edge
+-----------------------------------------
+
+With the enable flop's D tied low, en_n rising while cap was high cleared the enable at the falling
+cap edge, forced o0 high early, and gx rose 0.1 us after gy fell. The run used the default time step,
+so part of it may be an artefact. D is now gy, which is high at every falling cap edge and low at
+every rising one, so the enable can only clear at a rising cap edge, two stage delays before o4 rises.
+
+1.9 Edges measured on a coarse time step
+----------------------------------------
+
+Without a maximum time step, phase edges of 10 to 25 ns read up to 240 ns, and 13 false order errors
+came from a slot taken from the start-up periods, while the bias was still settling. The oscillator
+bench runs with a 5 ns maximum step, takes each slot from its own period and starts after three
+periods.
+
+2. Switch bank
+==============
+
+2.1 Microamps into VNEG from the p-well diode
+---------------------------------------------
+
+The p-well to deep n-well junction of the drivers was first given as area = 480 and perim = 104, and
+VNEG drew 9.1 uA at every corner. It was then taken for a unit error and given in square metres, which
+scales the junction to nothing. The kit's diode does take square microns and microns (its cj is scaled
+by 1e-12): a run of the diode alone at 70 C gives 0.135 pF at tt and 0.104 pF at ff for 480 um2.
+
+The real cause is the diode's series resistance, which the kit divides by the area. For a few hundred
+square microns it is about 2e-12 Ohm, and the matrix becomes ill-conditioned. An operating point of
+the diode alone from -0.5 V to 1.8 V shows 3.8 pA in the junction and exactly 0 A in the source that
+feeds the well, and behind the 100 kOhm of a bench source the node went singular and read microamps.
+Every p-well junction is now the equivalent of design/pwell_diode.spice, which keeps the kit's
+junction, sidewall, saturation, breakdown and temperature parameters and its corner switches and drops
+the series resistance. With it the same operating point reads 1.47 pA at ff, 70 C, and the capacitance
+is unchanged. The check is kept as the well diode of every block.
+
 3. Level detector
 =================
 
@@ -62,3 +112,85 @@ so each trim leg carries about a fifth of ibias, and 1 ms of the same bench took
 The first branch stacks used nfet_01v8_lvt of L = 40 um, and ngspice stopped with "could not find a
 valid modelname". The longest bin of that device is 20.2 um, so each branch is four devices of
 L = 20 um in series.
+
+3.2 Slow compare node
+---------------------
+
+The first detector of the second cut drove a compare node of 4.4 to 7.6 fF over 0.8 to 1.4 V on about
+0.3 nA of overdrive, and took 39 us at tt against 17 us. The sense current now enters a pfet diode and
+is mirrored five times (six with the hysteresis unit) against three mirrored reference units, into a
+compare node that an nfet follower clamps at vdd less one VGS. The compare current is about three times
+the trip current while VNEG still carries one sense current. Wiring the reference stacks straight to
+the compare node doubled the fall delay with their internal capacitance, and a fourth unit of compare
+current added gate load and made it slower.
+
+3.3 Conduction near the trip
+----------------------------
+
+The Schmitt trigger of the first detector read the first stage's output with no current limit, and held
+near the trip it drew 14 nA at tt and 68 nA at ss. Plain 1.8 V inverters on the slow stage outputs
+took 1.5 to 2.2 pC an edge. The first stage is now a 5 V nfet limited to one reference current,
+followed by two 5 V inverters, whose current at mid-rail is tens of nA at most, and the 1.8 V output
+inverter.
+
+3.4 Bench holds that flipped the output
+---------------------------------------
+
+A triangle at 1 V/ms showed 74 mV of hysteresis, mostly lag in the compare node, and holds 2 mV inside
+the triangle's trips flipped the output. The triangle now moves at 25 mV/ms near the trips, and the
+holds sit 5 mV inside them.
+
+4. Charge pump
+==============
+
+4.1 Plate drivers coupling into the plates
+------------------------------------------
+
+The first plate drivers were long-channel inverters with about 150 fF of gate on the cap phase. A
+20 ns edge of cap pulled p2 down by 0.46 V, and a and b went 320 mV below VNEG with VNEG at 0 V. The
+long devices now sit at the rails with their gates tied to the rails, where they limit the current,
+and small switches drive the plates.
+
+4.2 Shifter cut nodes below the p-well
+--------------------------------------
+
+The cross-coupled nfet of a window shifter turns off after its cut device and leaves about 0.5 fC of
+channel charge on the node between them, which then went 190 to 470 mV below VNEG. A 12.5 fF MIM
+capacitor on each cut node holds it within about 0.1 V (pump bench, every corner).
+
+4.3 Contention in the window shifters
+-------------------------------------
+
+With the cut devices driven straight from the logic phase, a 20 ns input edge held both sides of the
+shifter conducting for nanoseconds. Driving both sides from inverters cut the VNEG charge of a flip
+pair from 25 to 16 fC. A plain cross-coupled shifter, whose pull-ups overpower the pull-downs, cost
+69 fC a cycle and was not used.
+
+4.4 Gate windows that do not fall to vss first
+----------------------------------------------
+
+Each window still falls from vdd to VNEG through its shifter, and the two windows take 38 to 64 fC a
+cycle from VNEG at -0.5 V (pump bench), about 40 % of the 95 fC that the plates move at tt. No
+two-step fall without a static path or an off device at VGS = |VNEG| was found. The pump bench prints
+the window charge, and the net current already counts it.
+
+4.5 Leaky short devices
+-----------------------
+
+pfet_01v8_hvt at W = 0.42 um, L = 0.5 um leaked 70 nA at ss, 0 C with 1.62 V across it, which gave
+3.4 pC a cycle from vdd in the plate drivers, and nfet_01v8 at L = 20 um failed its operating point at
+ss. The hvt pfets of the shifters are 1 um long and the current limiters are 5 V nfets.
+
+5. Cut-off drivers
+==================
+
+5.1 Crossbar charge of a channel change
+---------------------------------------
+
+With the level shifter in front of each cut-off driver, one channel change took 236 fC from VNEG at ff
+(bank bench), against 35 fC in the load budget. Nearly all of it flowed within 200 ns of the change,
+while the shifter output passed the window where both stacks conduct. Pfet channels of 2 um bring it
+to 125 fC at ff and 64 fC at tt. Longer pfets add gate charge and gave more (164 fC at 8 um), and a
+shorter nfet stack changed nothing. At the rated 10 kHz the changes load VNEG with 0.64 nA at tt and
+1.25 nA at ff.
+

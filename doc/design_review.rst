@@ -6,8 +6,9 @@ mux8 Design Review Record
 ===========
 
 The plan was reviewed before design work against the specification, by working concrete cases through
-it at the worst corner. Every finding below was fixed in the plan. The table gives the failing case,
-its severity, the fix and the test or run that now covers it.
+it at the worst corner. The first cut was then read against its netlists and its CI run, and the plan
+was fixed again (R11 to R32, which include the five cases of a second reading of the plan as R18 to
+R22). The table gives the failing case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,8 @@ its severity, the fix and the test or run that now covers it.
    * - R4
      - The calibration budget left out the synchronizer and the clock phase.
      - blocker
-     - Second flop on the falling edge, settling only after a failing trial, budget in periods.
+     - Second flop on the falling edge and a budget in periods. The settling period after a failing
+       trial was later dropped (R19).
      - calibration_time row at every corner; the Icarus testbench of the logic checks cal_done on the
        all-pass and all-fail paths.
    * - R5
@@ -47,7 +49,8 @@ its severity, the fix and the test or run that now covers it.
      - major
      - The ring is biased from vref, and the search needs "above" and then a passing check, with
        cal_fail after 8 periods.
-     - no_reference_vneg and no_reference_cal_fail rows at ff, vref at 0 V and floating, en low and high.
+     - no_reference_vneg and no_reference_cal_fail rows at ff, vref at 0 V, en low and high. The search
+       no longer waits for "above" (R18); vref at 0 V gives no passing check and cal_fail at edge 9.
    * - R6
      - At ss pump-down takes 2.7 ms and the first trial fails on pump-down alone.
      - major
@@ -75,3 +78,136 @@ its severity, the fix and the test or run that now covers it.
      - major
      - A matched nfet_01v8_lvt pair near threshold with 5 V cascodes.
      - Detector bench (trip, hysteresis, delay) and the regulated_output_mismatch row.
+   * - R11
+     - Pump gates shared with the plate clocks leave a and b floating while their plates fall, or short all
+       three devices. The first cut moved about 1 nA at 50 kHz and put a 451 mV below the p-well.
+     - blocker
+     - Four phases: windows gx and gy through cross-coupled level shifters from VNEG to vdd, plate edges
+       inside the window of the switch that holds the node, p2 rising before p1 falls inside gy.
+     - pump bench at VNEG = 0, -0.5 and -0.7 V (4.75 nA at 50 kHz and -0.5 V at tt); pump_forward_bias,
+       pump_output and regulation rows at every corner.
+   * - R12
+     - Windows that rest at 0 V leave N2 conducting once VNEG passes about -0.6 V.
+     - major
+     - Windows swing from VNEG to vdd.
+     - pump bench at VNEG = -0.7 V at every corner (3.1 nA at tt).
+   * - R13
+     - 135 nA at tt, 62 nA of it with the ring stopped, from inverters reading the detector's compare node
+       near mid-rail.
+     - major
+     - Every stage that reads a slow node is current-limited or snaps: a limited 5 V first stage and 5 V
+       inverters in the detector, starved tap readers and split-gate phase drivers in the ring.
+     - supply_current row; the supply bench prints the current with the ring stopped and running.
+   * - R14
+     - The detector tripped at 3.5 nA at tt and 8 nA at ff, all of it drawn from VNEG.
+     - major
+     - Ten-device lvt stacks near threshold, 1.55 nA at tt and 3.37 nA at ff at the trip (detector bench).
+     - detector bench prints sense_na at every corner.
+   * - R15
+     - A strong pump with a slow detector overshoots by about 190 mV.
+     - major
+     - 85 fF plates on 7 pF, a detector delay of 14 us at tt.
+     - regulation_ripple row at every corner; detector bench prints delay_us.
+   * - R16
+     - calibration_time read 4.91 ms at ss and ff from searches that had failed.
+     - major
+     - cal_done_ms, vneg_v and channel_error_mv are printed only when cal_fail is low at the end of the
+       run.
+     - calibration_time row at every corner; post tests with a failed search.
+   * - R17
+     - startup read 183 us at tt with a 1 us ramp, against 31 us with a 1 ms ramp.
+     - minor
+     - See the design notes for the cause found on the second cut.
+     - startup row at both ramps.
+   * - R18
+     - A late or repeated reset finds the loop regulating, and a search that waits for "above" times out on
+       a healthy chip.
+     - major
+     - The search accepts code 7 after three passing checks with a recovery, whatever it finds at reset.
+     - Icarus testbench: reset released at 2 ms and pulsed during operation; late_reset rows at ff (system
+       run with rst_n released at 2 ms).
+   * - R19
+     - The longest path, every trial failing at its third check and the code ending at 7, took 22 periods.
+     - major
+     - No settling period; code 7 is accepted first, so cal_done rises by edge 18 from the first clock edge
+       on every path.
+     - Icarus testbench prints worst_done_periods; calibration_time row.
+   * - R20
+     - Scanning at 100 kHz takes more charge from VNEG than the lowest holding code delivers.
+     - major
+     - Rated rate 10 kHz. A channel change takes 64 fC at tt and 125 fC at ff (bank bench), more than the
+       35 fC budgeted, so the rated rate loads VNEG with 0.64 to 1.25 nA.
+     - scan_vneg_low and scan_vneg_high rows: the system run changes channels every 100 us from 10.0 to
+       11.0 ms at every corner.
+   * - R21
+     - The forward-bias guard gated nothing and was read in regulation only.
+     - major
+     - A row of the project's own, read from supply rise.
+     - pump_forward_bias row at every corner (regulation bench from supply rise, every p-well node of the
+       pump and its shifters); pump bench from VNEG = 0.
+   * - R22
+     - At ss the reservoir's charge can carry a too-weak code through all three checks.
+     - major
+     - C3 kept at 7 pF, and a trial is accepted only if below is released in one period and asserted again
+       in a later one.
+     - Icarus testbench reservoir-carry cases. The stand-in does not yet produce a carried weak code
+       without the recovery rule, so the rule itself is not shown to be needed there.
+   * - R23
+     - A stop at any instant can close a window while its plate still moves.
+     - major
+     - The ring's enable is a flop with asynchronous set, cleared only at a rising cap edge, so the ring
+       stops after gx closes with no plate edge pending.
+     - oscillator bench: ten stop and restart positions over one period at code 7 (stop_errors and
+       restart_errors 0 at every corner).
+   * - R24
+     - Each window and shifter node falls from vdd to VNEG every cycle and costs 46 to 69 fC against 132 fC
+       pumped.
+     - major
+     - Minimum transfer devices and shifters; the windows still fall straight to VNEG (38 to 64 fC a
+       cycle), which the pump bench counts in its net current.
+     - pump bench prints vneg_charge_window_fc; pump_output and calibration_time rows at ss. The fall to
+       vss first is not built (signoff/pending).
+   * - R25
+     - A settling period and a late cal_fail let a failed search read as done.
+     - major
+     - cal_fail is final when cal_done rises; pump_output is averaged over at least two whole cycles from
+       cal_done.
+     - Icarus testbench (outputs held after cal_done); calibration_time and pump_output rows.
+   * - R26
+     - The ripple at code 7 with the detector delay comes to about 99 to 121 mV at ff.
+     - major
+     - Detector delay of 14 us at tt, 25 us at ss and 7.2 us at ff for a 10 mV overdrive.
+     - regulation_ripple row at every corner.
+   * - R27
+     - vref at 0.70 V drives VNEG to -0.73 V.
+     - minor
+     - vref rated 0.40 to 0.60 V.
+     - pump_output_vref_high row, system run at ff with vref at 0.60 V.
+   * - R28
+     - Leakage was read from runs whose search had failed, by falling back to the whole window.
+     - major
+     - Leakage, reduction, supply and channel error are read only when cal_fail is low and whole limit
+       cycles lie in the window.
+     - leakage, leakage_reduction and function_corners rows; post tests with a failed search and with no
+       limit cycle.
+   * - R29
+     - A floating vref that settles high gives a trip out of the pump's reach.
+     - major
+     - Not yet fixed in the detector: no guard for vref above its range is built.
+     - floating_reference rows at ss and ff from vdd/2 and from vdd.
+   * - R30
+     - The selected driver's nfet stack sat at VGS = |VNEG| and drew 6.6 nA at -0.7 V at ff.
+     - major
+     - Each driver's input comes through the window level shifter.
+     - bank bench: 0.33 nA from VNEG at -0.7 V at ff with one channel on.
+   * - R31
+     - The p-well diodes were given in square metres, so the well junctions were missing.
+     - major
+     - Areas in um2 and um, on an equivalent of the kit's diode without its series resistance (design
+       notes).
+     - every VNEG figure; the design note with the diode check.
+   * - R32
+     - The function rows compared com with the input after the sensor's 10 kOhm.
+     - minor
+     - com is compared with the sensor's own source voltage.
+     - function_typical and function_corners rows.

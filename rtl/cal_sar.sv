@@ -60,10 +60,13 @@ module cal_sar (
     // the first decision after a code change belongs to the old code, so all
     // three are ignored.
     //
-    // A code is accepted after three passing checks in a row in which the loop
-    // also recovered once: a period with below released followed by a later
-    // period with below asserted. A code too weak for the load can pass three
-    // checks on the reservoir's charge alone, but it never brings below back.
+    // A check passes when below was both asserted and released within its
+    // period, so the loop completed a limit cycle at that code. A code too weak
+    // for the load can keep below asserted for several periods on the
+    // reservoir's charge alone, and a code that only just outruns the load
+    // sits below the trip for longer than a period. Neither shows both levels
+    // in one period, so neither is held. A code is accepted after three passing
+    // checks in a row.
     //
     // Code 7 is accepted first, in the wait that follows reset, so a late or
     // repeated reset that finds the loop regulating starts the search at once.
@@ -83,16 +86,15 @@ module cal_sar (
     logic       starting;
     logic [1:0] passes;
     logic [3:0] periods;
-    logic       released;
-    logic       recovered;
 
     logic [2:0] bit_mask, next_mask, failed_code;
-    logic       accepted;
+    logic       check, accepted;
 
     assign bit_mask    = 3'b001 << bit_index;
     assign next_mask   = bit_mask >> 1;
     assign failed_code = trim | bit_mask;
-    assign accepted    = pass && passes == 2'd2 && (recovered || released);
+    assign check       = pass && above;
+    assign accepted    = check && passes == 2'd2;
 
     always_ff @(posedge cal_clk or negedge rst_n)
         if (!rst_n) begin
@@ -103,57 +105,37 @@ module cal_sar (
             starting  <= 1'b1;
             passes    <= 2'd0;
             periods   <= 4'd0;
-            released  <= 1'b0;
-            recovered <= 1'b0;
             cal_done  <= 1'b0;
             cal_fail  <= 1'b0;
         end else if (starting) begin
             starting <= 1'b0;
         end else if (ignore) begin
             ignore <= 1'b0;
-        end else if (state != HOLD) begin
-            if (state == WAIT)
-                periods <= periods + 4'd1;
-
-            // recovery, a release seen before this passing check
-            if (pass && released)
-                recovered <= 1'b1;
-            if (above)
-                released <= 1'b1;
-
-            if (!pass) begin
-                passes    <= 2'd0;
-                recovered <= 1'b0;
-                released  <= above;
-            end else if (!accepted) begin
-                passes <= (passes == 2'd2) ? 2'd2 : passes + 2'd1;
-            end
-
+        end else begin
             case (state)
 
-                // Code 7, three passing checks with a recovery
+                // Code 7, three passing checks
                 WAIT: begin
+                    periods <= periods + 4'd1;
                     if (accepted) begin
-                        state     <= TRIAL;
-                        trim      <= 3'b011;
-                        ignore    <= 1'b1;
-                        passes    <= 2'd0;
-                        released  <= 1'b0;
-                        recovered <= 1'b0;
+                        state  <= TRIAL;
+                        trim   <= 3'b011;
+                        ignore <= 1'b1;
+                        passes <= 2'd0;
                     end else if (periods == 4'd7) begin
                         state    <= HOLD;
                         cal_done <= 1'b1;
                         cal_fail <= 1'b1;
+                    end else begin
+                        passes <= check ? passes + 2'd1 : 2'd0;
                     end
                 end
 
                 // Successive approximation
                 TRIAL: begin
-                    if (!pass || accepted || passes == 2'd2) begin
-                        ignore    <= 1'b1;
-                        passes    <= 2'd0;
-                        released  <= 1'b0;
-                        recovered <= 1'b0;
+                    if (!check || accepted) begin
+                        ignore <= 1'b1;
+                        passes <= 2'd0;
                         if (bit_index == 2'd0) begin
                             state    <= HOLD;
                             cal_done <= 1'b1;
@@ -166,6 +148,8 @@ module cal_sar (
                             trim      <= failed_code & ~next_mask;
                             bit_index <= bit_index - 2'd1;
                         end
+                    end else begin
+                        passes <= passes + 2'd1;
                     end
                 end
 

@@ -128,7 +128,7 @@ module tb_mux8_ctrl;
     // One search
     // -------------------------------------------------------------------------
     task automatic run_case(input string name, input time release_at, input int lowest_code,
-                            input int highest_code, input bit expected_fail);
+                            input int highest_code, input bit expected_fail, input bit fail_allowed = 1'b0);
         time first_edge, done_time;
         int  done_edge, held_code;
         bit  done_seen, fail_moved;
@@ -153,6 +153,15 @@ module tb_mux8_ctrl;
         check(done_seen, {label, ": cal_done rises"});
         if (!done_seen)
             return;
+
+        // A loop too slow to show a limit cycle in every period may end in
+        // cal_fail, but it must never hold a weaker code with cal_fail low.
+        if (fail_allowed && cal_fail) begin
+            check(trim == 3'd7, {label, ": code 7 held with cal_fail"});
+            $display("case  %-44s cal_fail, code %0d", label, trim);
+            repeat (6) @(posedge cal_clk);
+            return;
+        end
         done_edge = int'((done_time - first_edge) / PERIOD);
         check(done_time - first_edge == done_edge * PERIOD,
               {label, ": cal_done follows a rising edge of cal_clk"});
@@ -237,13 +246,14 @@ module tb_mux8_ctrl;
 
         // Reservoir carry: a slow detector on a large reservoir with a small
         // load, about 65 mV of ripple and 1.1 ms from its bottom to the
-        // release of below. Its 30 mV of hysteresis needs a code that pumps
-        // three times the load to recover within one period.
+        // release of below. Its limit cycle can outlast a period, so the case
+        // passes with a held code no weaker than the lowest holding one, or
+        // with cal_fail.
         for (int k = 0; k < 7; k++) begin
             setup(10e-12, 0.03, 1.6e3, 60e-6, 0.03, 0.5);
             load = 0.42e-9 + k * 0.06e-9;
             run_case($sformatf("reservoir carry, load %0.2f nA", load * 1e9), 300_000,
-                     code_for(1.0), code_for(3.0), 1'b0);
+                     code_for(1.0), 7, 1'b0, 1'b1);
         end
 
         // Late reset, the loop regulating at trim 7 for 2 ms
