@@ -25,31 +25,6 @@ XN2 a wy b vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 XN3 b wx vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Plate clock hold
-* ------------------------------------------------------------------------------
-* A rising plate clock passes only while gx is open and a falling one only
-* while gy is open, through a set-reset latch with a weak keeper. Every cap
-* edge of a running ring falls inside its own window, but at power-up the
-* ring's phases start from intermediate levels. Its first cap edge came with
-* both windows closed and pulled b 0.58 V below the p-well (regulation bench,
-* tt). A kit latch open in either window failed twice: it passed the held
-* rising edge inside gy, where a and b are joined, and at a 5 ns step it held
-* its output at 1.44 V with 17 uA through it.
-XGYI gyb  gy   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGYP gyb  gy   vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* set, cap and gx both high
-XSN1 hold cap  setm vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2 setm gx   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reset, cap low and gy high
-XRP1 hold cap  rstm vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRP2 rstm gyb  vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output and weak keeper, 4 um long so either path overpowers it
-XON  capl hold vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOP  capl hold vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKN  hold capl vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKP  hold capl vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
 * Plate drivers
 * ------------------------------------------------------------------------------
 * Each stage is a small inverter between two long limiters whose gates sit
@@ -62,8 +37,8 @@ XKP  hold capl vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    nf=1 ad=0.1218
 * pclm at ss.
 * p2, inverse of cap, pulls up at 2.8 uA and down at 1.4 uA (tt, 1.6 and 0.8 at ss)
 XP2U p2u vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2P p2 capl p2u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2N p2 capl p2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2P p2 cap p2u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2N p2 cap p2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2D p2d vdd p2m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2E p2m vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * p1, follows cap one stage after p2, pulls up and down at 1.4 uA (tt)

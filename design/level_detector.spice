@@ -1,64 +1,118 @@
 * ==============================================================================
-* level_detector.spice  near-threshold VNEG comparator with ibias output
+* level_detector.spice  nanoamp VNEG level detector with ring bias
 * ==============================================================================
-* Each branch is four nfet_01v8_lvt of L = 20 um in series (the longest bin),
-* near 3.5 nA at 0.5 V at tt, 1.4 nA at ss and 8 nA at ff (one L = 20 um device
-* scaled by four). The sense stack sits in the isolated p-well at vneg with its gates
-* at vss, so it compares |VNEG| against vref on the reference stack.
+.include pwell_diode.spice
+
 .subckt level_detector vneg vref below ibias vdd vss
 
 * ------------------------------------------------------------------------------
-* Sense, reference and bias branches
+* Matched near-threshold stacks
 * ------------------------------------------------------------------------------
-* sense stack, VGS = |VNEG|
-XS1 sd vss s1 vneg sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2 s1 vss s2 vneg sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3 s2 vss s3 vneg sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS4 s3 vss vneg vneg sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reference stack, VGS = vref
-XR1 rd vref r1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR2 r1 vref r2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR3 r2 vref r3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR4 r3 vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ring bias stack, a third copy at vref
-XB1 ibias vref b1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB2 b1 vref b2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB3 b2 vref b3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB4 b3 vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Every branch is ten lvt devices of L = 20 um in series, because the bin ends
+* at 20 um. A run of one stack at VGS = 0.5 V gave 1.42 nA at tt, 0.58 nA at
+* ss and 3.08 nA at ff, and under 3 % change from VDS = 0.3 to 1.3 V.
 
-* cascodes at vdd keep every lvt drain under 1.8 V
-XCS x vdd sd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCR pg vdd rd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense, VGS = |vneg|, isolated p-well at vneg
+xsense0    dsense   vss      sense1   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense1    sense1   vss      sense2   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense2    sense2   vss      sense3   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense3    sense3   vss      sense4   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense4    sense4   vss      sense5   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense5    sense5   vss      sense6   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense6    sense6   vss      sense7   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense7    sense7   vss      sense8   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense8    sense8   vss      sense9   vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense9    sense9   vss      vneg     vneg  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reference, VGS = vref
+xref0      dref     vref     ref1     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref1      ref1     vref     ref2     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref2      ref2     vref     ref3     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref3      ref3     vref     ref4     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref4      ref4     vref     ref5     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref5      ref5     vref     ref6     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref6      ref6     vref     ref7     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref7      ref7     vref     ref8     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref8      ref8     vref     ref9     vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref9      ref9     vref     vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ring bias, VGS = vref
+xbias0     dbias    vref     bias1    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias1     bias1    vref     bias2    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias2     bias2    vref     bias3    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias3     bias3    vref     bias4    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias4     bias4    vref     bias5    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias5     bias5    vref     bias6    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias6     bias6    vref     bias7    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias7     bias7    vref     bias8    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias8     bias8    vref     bias9    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias9     bias9    vref     vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ten 20 um devices in a row, about 215 x 5 um
+XDPW       vneg     vdd      pwell_diode  area=1100 perim=440
 
 * ------------------------------------------------------------------------------
-* Mirror and hysteresis
+* Cascodes
 * ------------------------------------------------------------------------------
-XPD pg pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPM x pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* extra pull-up while below is low, a fraction of the reference, for the hysteresis
-XPH hy pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPHS x below hy vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The sense cascode gate sits at vref, so dsense rests between -0.1 and 0.3 V
+* and the top sense device sees at most about 1.1 V to its p-well. L = 1 um
+* gives a low VGS at nA (0.29 V at 1.4 nA for L = 0.5 um at tt in a run).
+xcsense    smirror  vref     dsense   vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref      rmirror  vdd      dref     vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbias     ibias    vdd      dbias    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Sense mirror
+* ------------------------------------------------------------------------------
+* Units of L = 2 um keep the gate load of this node near 20 fF, a pole of
+* about 0.2 us at ff against the 5 us lag of the sense stack.
+xsdiode0   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdiode1   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Five units against three reference units, and a sixth while below is high,
+* so the trip moves by ln(6/5) of sense current (11 to 15 mV in corner runs).
+xpull0     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull3     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull4     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphys0     pull     smirror  extra    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpswitch   extra    n1       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The follower keeps the six unit drains off compare and holds compare at
+* most vdd - VGS (0.89 V at tt), which shortens the return to the threshold.
+xfollow    pull     vdd      compare  vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Reference mirrors
+* ------------------------------------------------------------------------------
+* Three units of the reference current pull compare down from vdd, so the
+* compare current is triple the sense current while VNEG sees only one.
+xrdiode    rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfeed     nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xndiode    nmirror  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown0 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown1 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown2 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output stages
 * ------------------------------------------------------------------------------
-* first stage starved at its pull-up by a mirror of the reference, so the
-* slow edge on x draws at most a few nA of crossbar current
-XP1S y1s pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 y1 x y1s vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 y1 x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long second stage, its input edge already under a microsecond
-XP2 y2 y1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 y2 y1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output, sharp edges for the kit buffer and the ring enable
-XP3 below y2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN3 below y2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The first stage is limited to one reference current, and its threshold is
+* the VGS of a 5 V nfet at that current (0.3 to 0.5 V over the corners).
+xlimit0    n1       rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst     n1       compare  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ------------------------------------------------------------------------------
-* Wells and wire loads
-* ------------------------------------------------------------------------------
-* sense p-well over deep n-well, about 10 x 170 um (this model takes SI units)
-XDPW vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1700e-12 perim=360e-6
-* compare node, estimated
-CX x vss 2f
+* 5 V inverters read the slow n1 and n2 edges, because their crossbar peak
+* near mid-rail is tens of nA (40 to 80 fC an edge at tt in a run).
+xi2p       n2       n1       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2n       n2       n1       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xi3p       n3       n2       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3n       n3       n2       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output, drives the kit buffer with edges of 20 to 70 ns in corner runs
+xpbelow    below    n3       vdd      vdd   sky130_fd_pr__pfet_01v8_hvt   w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnbelow    below    n3       vss      vss   sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends level_detector

@@ -83,6 +83,16 @@ came from a slot taken from the start-up periods, while the bias was still settl
 bench runs with a 5 ns maximum step, takes each slot from its own period and starts after three
 periods.
 
+1.10 Slow start after a fast supply ramp
+----------------------------------------
+
+With a 1 us supply ramp the first full-swing plate edge comes 90 us after the supply reaches 90 %, and
+with a 1 ms ramp 2.4 us after (startup bench, tt). The ring runs from ibias, which the detector's bias
+branch sets through ten lvt devices of L = 20 um in series. Their internal nodes must charge on that
+branch's own nanoamps before ibias reaches its value, and during a slow ramp this happens before the
+supply is up. The first cut showed the same ratio (183 us and 31 us) for the same reason, with a
+longer four-device stack. Both figures are inside the 200 us limit.
+
 2. Switch bank
 ==============
 
@@ -180,6 +190,29 @@ the window charge, and the net current already counts it.
 pfet_01v8_hvt at W = 0.42 um, L = 0.5 um leaked 70 nA at ss, 0 C with 1.62 V across it, which gave
 3.4 pC a cycle from vdd in the plate drivers, and nfet_01v8 at L = 20 um failed its operating point at
 ss. The hvt pfets of the shifters are 1 um long and the current limiters are 5 V nfets.
+
+4.6 Forward bias at power-up
+----------------------------
+
+At power-up the ring's phases sit at intermediate levels for about 20 us while the detector's bias
+stacks charge, and the first cap edge of the running ring came with both windows closed. p2 then fell
+with b floating, and b went 0.58 to 0.61 V below the p-well (regulation bench, tt, about 122 us after
+the start of the supply ramp). Three attempts to hold each plate edge to its own window failed, so the
+pump_forward_bias row stays open:
+
+1. A kit latch (sky130_fd_sc_hd__dlxtp_1 behind an or2) open in either window passed the held rising
+   edge inside gy, where a and b are joined, and at a 5 ns step it held its output at 1.44 V with
+   17 uA through it.
+2. A kit latch behind a mux2 (rising edges in gx, falling edges in gy) and then a set-reset latch of
+   the project's own with a 4 um keeper each flipped with no input change on a long time step of the
+   whole-circuit run, trapezoidal or Gear, and caused 60 to 131 events instead of one.
+3. A stronger keeper (0.5 um nfet) could not be overpowered by the series pfet reset path at ss, and
+   with 0.84 um pfets in that path the pump bench passed at every corner but the whole-circuit run
+   still flipped the latch (131 events over 3 ms at tt).
+
+The pump is back to the plate drivers reading cap directly, with a single event at power-up. The next
+step is in the ring: hold the phase outputs low until the bias has settled, so that the first cap edge
+follows a window.
 
 5. Cut-off drivers
 ==================
