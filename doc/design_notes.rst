@@ -181,7 +181,7 @@ pair from 25 to 16 fC. A plain cross-coupled shifter, whose pull-ups overpower t
 
 Each window still falls from vdd to VNEG through its shifter, and the two windows take 38 to 64 fC a
 cycle from VNEG at -0.5 V (pump bench), about 40 % of the 95 fC that the plates move at tt. No
-two-step fall without a static path or an off device at VGS = |VNEG| was found. The pump bench prints
+two-step fall without a static path or an off device at VGS = \|VNEG\| was found. The pump bench prints
 the window charge, and the net current already counts it.
 
 4.5 Leaky short devices

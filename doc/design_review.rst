@@ -97,7 +97,8 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - major
      - Every stage that reads a slow node is current-limited or snaps: a limited 5 V first stage and 5 V
        inverters in the detector, starved tap readers and split-gate phase drivers in the ring.
-     - supply_current row; the supply bench prints the current with the ring stopped and running.
+     - supply_current row (34.6 nA at tt, 22.1 nA with the ring stopped, CI run); the supply bench prints
+       the current with the ring stopped and running.
    * - R14
      - The detector tripped at 3.5 nA at tt and 8 nA at ff, all of it drawn from VNEG.
      - major
@@ -123,9 +124,9 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - A late or repeated reset finds the loop regulating, and a search that waits for "above" times out on
        a healthy chip.
      - major
-     - The search accepts code 7 after three passing checks with a recovery, whatever it finds at reset.
+     - The search accepts code 7 after three passing checks, whatever it finds at reset.
      - Icarus testbench: reset released at 2 ms and pulsed during operation; late_reset rows at ff (system
-       run with rst_n released at 2 ms).
+       run with rst_n released at 2 ms), not measured yet because that run outlasts its time allowance.
    * - R19
      - The longest path, every trial failing at its third check and the code ending at 7, took 22 periods.
      - major
@@ -146,12 +147,13 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - pump_forward_bias row at every corner (regulation bench from supply rise, every p-well node of the
        pump and its shifters); pump bench from VNEG = 0.
    * - R22
-     - At ss the reservoir's charge can carry a too-weak code through all three checks.
+     - At ss, 0 C the reservoir's charge can carry a too-weak code through all three checks.
      - major
-     - C3 kept at 7 pF, and a trial is accepted only if below is released in one period and asserted again
-       in a later one.
-     - Icarus testbench reservoir-carry cases. The stand-in does not yet produce a carried weak code
-       without the recovery rule, so the rule itself is not shown to be needed there.
+     - C3 kept at 7 pF, and a check passes only when below is both asserted and released within its
+       period, so a code whose below stays asserted on stored charge fails its first check.
+     - Icarus testbench reservoir-carry cases (no weaker code than the lowest holding one is held
+       with cal_fail low; three of the seven slow loops end in cal_fail). system run at ss holds code 0
+       with whole limit cycles after cal_done.
    * - R23
      - A stop at any instant can close a window while its plate still moves.
      - major
@@ -182,7 +184,8 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - vref at 0.70 V drives VNEG to -0.73 V.
      - minor
      - vref rated 0.40 to 0.60 V.
-     - pump_output_vref_high row, system run at ff with vref at 0.60 V.
+     - pump_output_vref_high row, system run at ff with vref at 0.60 V, not measured yet because that
+       run outlasts its time allowance.
    * - R28
      - Leakage was read from runs whose search had failed, by falling back to the whole window.
      - major
@@ -196,7 +199,7 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - Not yet fixed in the detector: no guard for vref above its range is built.
      - floating_reference rows at ss and ff from vdd/2 and from vdd.
    * - R30
-     - The selected driver's nfet stack sat at VGS = |VNEG| and drew 6.6 nA at -0.7 V at ff.
+     - The selected driver's nfet stack sat at VGS = \|VNEG\| and drew 6.6 nA at -0.7 V at ff.
      - major
      - Each driver's input comes through the window level shifter.
      - bank bench: 0.33 nA from VNEG at -0.7 V at ff with one channel on.

@@ -4,9 +4,14 @@ mux8 is an eight-channel, low-leakage analog input multiplexer for the ADC front
 sensor chip, in SKY130, at transistor level. Each channel is one 1.8 V NMOS switch with its body at
 ground. The gate of every off switch is pulled below ground to VNEG, about -0.5 V, by an on-chip super
 cut-off generator: a three-transistor, three-capacitor negative charge pump, one triple-stacked cut-off
-driver per channel, a current-starved ring oscillator with its starved devices next to the output node,
-and a nanoamp level detector that gates the oscillator. At power-up a 3-bit successive-approximation
-search sets the oscillator trim to the lowest code that holds VNEG below the threshold.
+driver per channel behind a VNEG-to-vdd level shifter, a current-starved ring oscillator with its starved
+devices next to the output node, and a nanoamp level detector that gates the oscillator. The pump runs
+in four phases: two gate windows from VNEG to vdd and a plate clock whose edges fall inside them. At power-up a 3-bit successive-approximation
+search sets the oscillator trim to the lowest code at which the loop completes a limit cycle in each of three clock periods in a row.
+
+mux8 is rated for vref from 0.40 to 0.60 V and for continuous channel changes at up to 10 kHz. A
+change takes 64 fC from VNEG at tt and 125 fC at ff (bank bench, schematic), so faster scanning can
+take more charge than the held trim code delivers.
 
 The design follows Standby Power Reduction Techniques for Ultra-Low Power Processors (Sections II and IV).
 
@@ -21,7 +26,7 @@ The design follows Standby Power Reduction Techniques for Ultra-Low Power Proces
       |    +----------------+<---+        | trim[2:0]  | sel_n[7:0]
       |    | ring_osc       |<------------+            |
       |    +----------------+                          |
-      |        | phi1, phi2                            |
+      |        | gx, gy, cap                           |
       |    +----------------+  VNEG  +-----------------------------+
       +----| charge_pump    |------->| switch_bank                 |--> com
            +----------------+        | 8 cutoff_driver, 8 mux_switch|<-- in0 ... in7
@@ -36,41 +41,47 @@ rtl/ and runs in ngspice's d_cosim behind the kit buffers.
 | Block | File | Devices |
 |---|---|---|
 | mux_switch | design/mux_switch.spice | nfet_01v8, W = 4.5 um, L = 0.15 um |
-| cutoff_driver | design/cutoff_driver.spice | 3 pfet_g5v0d10v5 over 3 nfet_g5v0d10v5 in the VNEG p-well |
+| cutoff_driver | design/cutoff_driver.spice | level shifter, 3 pfet_g5v0d10v5 over 3 nfet_g5v0d10v5 in the VNEG p-well |
 | switch_bank | design/switch_bank.spice | 8 drivers and 8 switches, com and VNEG buses |
-| charge_pump | design/charge_pump.spice | 3 nfet_g5v0d10v5 in the VNEG p-well, 3 cap_mim_m3_1 |
-| ring_osc | design/ring_osc.spice | starved 1.8 V ring, trim legs, phase buffers |
-| level_detector | design/level_detector.spice | nfet_01v8_lvt pair near threshold, 5 V cascodes and mirror |
+| charge_pump | design/charge_pump.spice | 3 nfet_g5v0d10v5 in the VNEG p-well, 3 cap_mim_m3_1, 2 window shifters, 2 plate drivers |
+| level_shifter | design/level_shifter.spice | cross-coupled 5 V shifter, 0/vdd logic to VNEG/vdd |
+| ring_osc | design/ring_osc.spice | starved 1.8 V ring, trim legs, phase generator, enable flop |
+| level_detector | design/level_detector.spice | ten-device nfet_01v8_lvt stacks near threshold, 5 V cascodes and mirrors |
+| pwell_diode | design/pwell_diode.spice | p-well to deep n-well junction without the kit's series resistance |
 | mux8 | design/mux8.spice | the four leaf blocks and the kit interface buffers |
 | mux8_ctrl | rtl/mux8_ctrl.sv | cal_sar and chan_decoder |
 
 ## 3. Results
 
-The figures below come from `signoff sim` runs of the schematic (no layout is extracted yet) on
-2026-12-22, one bench at one corner. The figures of the CI run of `signoff run` are printed by
-`.ci/run` and left in build/signoff/mux8/spec/table.md.
+The figures below come from one `signoff run` of every configuration on a clean clone on 2026-12-22
+(the run of `.ci/run` at commit 2c4180e), all on the schematic, since no layout is extracted yet. Each CI run prints its
+own figures and leaves them in build/signoff/mux8/spec/table.md.
 
-| Row | Limit | Bench | Corner | Value (schematic) |
-|---|---|---|---|---|
-| function_typical | at most 0.6 mV | walk | tt | 1.1e-06 mV |
-| function_corners | at most 0.6 mV | system | tt | 1e-08 mV |
-| pump_output | -0.70 to -0.35 V | system | tt | -0.502 V |
-| calibration_time | at most 10 ms | system | tt | 6.91 ms (held code 6) |
-| on_resistance | at most 2 kOhm | on_resistance | ss | 733 Ohm |
-| settling | at most 2 us | settling | tt | 0.198 us |
-| leakage_reduction_typical (stretch) | at least 20 | leakage | tt, 27 C | 204 |
-| leakage (27 C, not the row's 70 C) | at most 200 pA | leakage | tt, 27 C | 0.036 pA |
-| supply_current | at most 100 nA | supply | tt | 135 nA, unmet |
-| startup | at most 200 us | startup | tt, 1 us and 1 ms ramps | 183 us and 31 us |
-| regulation ripple | at most 100 mV | regulation | tt | 26 mV over 22 limit cycles |
-| pump_forward_bias (own row) | at most 250 mV | regulation | tt | 451 mV, unmet |
-| no_reference_vneg, floating_reference_vneg (own rows) | at least -0.1 V | no_reference, floating_reference | ff | 0.0 V, cal_fail raised in both |
+| Row | Limit | Bench | tt | ss | ff |
+|---|---|---|---|---|---|
+| function_typical | at most 0.6 mV | walk | 4.4e-05 mV | | |
+| function_corners | at most 0.6 mV | system | 3.5e-05 mV | 5.2e-05 mV | 1.9e-04 mV |
+| pump_output | -0.70 to -0.35 V | system | -0.504 V | -0.502 V | -0.503 V |
+| calibration_time | at most 10 ms | system | 7.91 ms (code 0) | 8.41 ms (code 0) | 7.41 ms (code 1) |
+| on_resistance | at most 2 kOhm | on_resistance | | 733 Ohm | |
+| settling | at most 2 us | settling | 0.337 us | 0.344 us | 0.343 us |
+| leakage, 70 C | at most 200 pA | leakage | 4.63 pA | 4.58 pA | not measured (time-out) |
+| leakage_reduction, 70 C | at least 5 | leakage | 22.0 (not a row) | 9.6 (not a row) | not measured (time-out) |
+| leakage_reduction_typical, 27 C (stretch) | at least 20 | leakage | 77.0 | | |
+| supply_current | at most 100 nA (stretch 50 nA) | supply | 34.6 nA, analog part only | | |
+| regulation_ripple | at most 100 mV | regulation | 59.5 mV | 48.8 mV | 70.9 mV |
+| regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.545 to -0.476 V | | |
+| startup, 1 us and 1 ms ramps | at most 200 us | startup | 92.6 and 3.2 us | 187 and 3.3 us | 45.0 and 22.5 us |
+| pump_forward_bias (own) | at most 250 mV | regulation | 594 mV, unmet | 613 mV, unmet | 486 mV, unmet |
+| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.526 and -0.476 V | -0.511 and -0.487 V | -0.522 and -0.476 V |
 
-At tt the loop regulates VNEG at -0.50 V with 26 mV of ripple. At tt and 70 C the pump cannot reach the
-detector's trip level, so VNEG stays near -0.49 V without limit cycles and the search ends with cal_fail.
-The pump delivers only about 1 nA at 50 kHz and -0.5 V (pump bench, tt), because its flying nodes are
-unclamped while both phases are low, and its nodes then reach 0.45 V below the p-well. Both faults stand
-in signoff/pending.
+The supply bench splits the tt figure into 22.1 nA with the ring stopped and 54.2 nA while it runs,
+which it does 39 % of the time. The forward-bias row misses on one event at power-up: the ring's phases
+start from intermediate levels while the detector's bias settles, and the first plate edge comes with
+both gate windows closed. From 0.3 ms on, the worst p-well node stays within 53 mV of VNEG (regulation
+bench, tt). The ff runs of leakage at 70 C, of the system at vref = 0.60 V and of the late reset, and
+the four floating-reference runs, did not finish within the time that each run is allowed, so those
+rows have no value yet. Every unmet or unmeasured row stands in signoff/pending with its reason.
 
 ## 4. Use
 
