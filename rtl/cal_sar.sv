@@ -82,8 +82,7 @@ module cal_sar (
 
     state_t     state;
     logic [1:0] bit_index;
-    logic       ignore;
-    logic       starting;
+    logic [1:0] ignore;
     logic [1:0] passes;
     logic [3:0] periods;
 
@@ -101,16 +100,13 @@ module cal_sar (
             state     <= WAIT;
             trim      <= 3'd7;
             bit_index <= 2'd2;
-            ignore    <= 1'b1;
-            starting  <= 1'b1;
+            ignore    <= 2'd2;
             passes    <= 2'd0;
             periods   <= 4'd0;
             cal_done  <= 1'b0;
             cal_fail  <= 1'b0;
-        end else if (starting) begin
-            starting <= 1'b0;
-        end else if (ignore) begin
-            ignore <= 1'b0;
+        end else if (ignore != 2'd0) begin
+            ignore <= ignore - 2'd1;
         end else begin
             case (state)
 
@@ -120,7 +116,7 @@ module cal_sar (
                     if (accepted) begin
                         state  <= TRIAL;
                         trim   <= 3'b011;
-                        ignore <= 1'b1;
+                        ignore <= 2'd1;
                         passes <= 2'd0;
                     end else if (periods == 4'd7) begin
                         state    <= HOLD;
@@ -134,7 +130,7 @@ module cal_sar (
                 // Successive approximation
                 TRIAL: begin
                     if (!check || accepted) begin
-                        ignore <= 1'b1;
+                        ignore <= 2'd1;
                         passes <= 2'd0;
                         if (bit_index == 2'd0) begin
                             state    <= HOLD;

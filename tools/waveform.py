@@ -87,13 +87,18 @@ def whole_cycles(time, flag, supply, start, stop):
     return edges
 
 
-def time_average(time, value, start, stop):
-    """Mean of a sampled waveform over [start, stop], trapezoidal, on the simulator's own steps."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
+def window_grid(time, start, stop):
+    """The simulator's own steps inside [start, stop], with both ends added."""
+    time = np.asarray(time, float)
     if stop <= start:
         raise WaveformError("an empty window has no average")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    samples = np.interp(grid, time, value)
+    return np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+
+
+def time_average(time, value, start, stop):
+    """Mean of a sampled waveform over [start, stop], trapezoidal, on the simulator's own steps."""
+    grid = window_grid(time, start, stop)
+    samples = np.interp(grid, np.asarray(time, float), np.asarray(value, float))
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
@@ -106,9 +111,7 @@ def cycle_means(time, value, flag, supply, start, stop):
 def split_by_flag(time, value, flag, supply, start, stop):
     """Means of value while a logic flag is high and while it is low, and the share of time it is low."""
     time, value, flag = (np.asarray(column, float) for column in (time, value, flag))
-    if stop <= start:
-        raise WaveformError("an empty window has no average")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    grid = window_grid(time, start, stop)
     samples = np.interp(grid, time, value)
     high = np.interp(grid, time, flag) > supply / 2
     widths = np.diff(grid)
