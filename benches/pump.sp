@@ -1,6 +1,7 @@
 * pump.sp  charge_pump current, forward bias and charge per cycle
 
 .include ../design/charge_pump.spice
+.include ../design/pwell_diode.spice
 
 * ------------------------------------------------------------------------------
 * Supply and held output
@@ -22,6 +23,8 @@ rgy gys gy 1k
 rcap caps cap 1k
 
 xdut gx gy cap vneg vdd 0 charge_pump
+* junction of the pump's drawn p-well, in um2 and um
+xdpw vneg vdd pwell_diode area=120 perim=44
 
 .option method=gear
 

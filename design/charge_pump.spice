@@ -6,7 +6,6 @@
 * rises and p2 falls. Inside gy, N2 joins a and b, and p2 rises before p1 falls
 * so that the joined node never dips below vneg.
 .include level_shifter.spice
-.include pwell_diode.spice
 
 .subckt charge_pump gx gy cap vneg vdd vss
 
@@ -61,10 +60,8 @@ XC3C vneg vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 XC3D vneg vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * ------------------------------------------------------------------------------
-* Well and wire loads
+* Wire loads
 * ------------------------------------------------------------------------------
-* p-well with the three transfer devices and both shifters, about 12 x 10 um
-XDPW vneg vdd pwell_diode area=120 perim=44
 * plate bottom plates, estimated at 15 % of each capacitor
 CB1 p1 vss 13f
 CB2 p2 vss 13f

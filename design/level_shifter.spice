@@ -44,11 +44,4 @@ XNB cutb out vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 
 XKA cuta vneg sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XKB cutb vneg sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* internal nets, estimated
-CWINB inb vss 0.3f
-CWINBB inbb vss 0.3f
-CWOUTB outb vss 0.3f
 .ends level_shifter

@@ -5,6 +5,7 @@
 .include ring_osc.spice
 .include charge_pump.spice
 .include switch_bank.spice
+.include pwell_diode.spice
 
 .subckt mux8 vdd vss in0 in1 in2 in3 in4 in5 in6 in7 com vref sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 trim0 trim1 trim2 below
 
@@ -35,6 +36,15 @@ XBT0 trim0 vss vss vdd vdd trim_b0 sky130_fd_sc_hd__buf_2
 XBT1 trim1 vss vss vdd vdd trim_b1 sky130_fd_sc_hd__buf_2
 XBT2 trim2 vss vss vdd vdd trim_b2 sky130_fd_sc_hd__buf_2
 XBB det_below vss vss vdd vdd below sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Wells and wire loads
+* ------------------------------------------------------------------------------
+* Junctions of the drawn p-wells at vneg over deep n-well, in um2 and um. They
+* stand here, because the capacitance extraction of a drawn block gives no
+* well diode.
+XDPWB vneg vdd pwell_diode area=480 perim=104
+XDPWP vneg vdd pwell_diode area=120 perim=44
 
 * vneg bus from the pump to the bank, estimated
 CWNEG vneg vss 50f

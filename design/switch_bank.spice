@@ -3,7 +3,6 @@
 * ==============================================================================
 .include mux_switch.spice
 .include cutoff_driver.spice
-.include pwell_diode.spice
 
 .subckt switch_bank in0 in1 in2 in3 in4 in5 in6 in7 com sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vneg vdd vss
 * ------------------------------------------------------------------------------
@@ -27,10 +26,8 @@ XD7 sel_n7 gate7 vneg vdd vss cutoff_driver
 XS7 in7 com gate7 vss mux_switch
 
 * ------------------------------------------------------------------------------
-* Wells and wire loads
+* Wire loads
 * ------------------------------------------------------------------------------
-* driver and shifter p-well over deep n-well, about 40 x 12 um, in um2 and um
-XDPW vneg vdd pwell_diode area=480 perim=104
 * com bus over eight channels, estimated
 CCOM com vss 30f
 * vneg bus along the drivers, estimated
