@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 
 include mk/cosim.mk
 
-.PHONY: all main test pytest logic-reset tables signoff crossings clean
+.PHONY: all main test pytest logic-reset tables layout signoff crossings clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at tt, printing its figures
@@ -29,9 +29,20 @@ logic-reset: $(LOGIC_DIR)/reset_test.vvp
 	grep -q '^reset_value_errors = 0$$' $(LOGIC_DIR)/reset_test.log
 
 # ------------------------------------------------------------------------------
+# Layout of the drawn blocks
+# ------------------------------------------------------------------------------
+DRAWN := switch_bank charge_pump
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	$(PYTHON) $< $@
+
+# ------------------------------------------------------------------------------
 # Sign-off and tables
 # ------------------------------------------------------------------------------
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run signoff/mux8.toml
 
 tables:

@@ -28,7 +28,7 @@ csel1 sel_n1 0 5f
 
 xdut in0 in1 in2 in3 in4 in5 in6 in7 com sel_n0 sel_n1 vdd vdd vdd vdd vdd vdd vneg vdd 0 switch_bank
 * junction of the bank's drawn p-well, in um2 and um
-xdpw vneg vdd pwell_diode area=480 perim=104
+xdpw vneg vdd pwell_diode area=224 perim=172
 
 .control
 save i(vneg) i(vdd) v(xdut.gate0) v(xdut.gate1)

@@ -1,4 +1,4 @@
-* detector.sp  level_detector trips, hysteresis, delay and currents
+* detector.sp  level_detector trips, hysteresis, delay, currents and guard
 
 .include ../design/level_detector.spice
 
@@ -197,6 +197,85 @@ if idd_tri_a > missing
   if ring_tri_a > missing
     let idd_na = -1e9 * (idd_tri_a + ring_tri_a)
     echo "idd_na = $&idd_na"
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Reference guard, vref from 0.4 V to vdd and back with VNEG at 0 V
+* ------------------------------------------------------------------------------
+* The ramp runs at 10 mV/ms from 0.55 to 0.80 V each way, because the guard
+* moves on tenths of a nanoamp at ss, where 0.14 V/ms read the trip 13 mV
+* late. The sources are altered rather than reset, so this run comes last.
+alter @vnegsrc[pwl] = [ 0 0 1 0 ]
+alter @vrefsrc[pwl] = [ 0 0.5 1.0m 0.5 1.1m 0.4 1.6m 0.55 26.6m 0.80 27.1m $&vsupply 28.1m $&vsupply 28.6m 0.80 53.6m 0.55 54.1m 0.4 ]
+save v(vref) v(below) i(vdet) i(vring) @m.xdut.xgp0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xg1p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xg2p.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 2u 54.1m 0 20u
+let half = 0.5 * vsupply
+
+* guard current at vref = 0.5 V, from the guard's three devices on vdd
+let rest_below = missing
+let stack_a = missing
+let first_a = missing
+let second_a = missing
+meas tran rest_below max v(below) from=0.5m to=1.0m
+meas tran stack_a avg @m.xdut.xgp0.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
+meas tran first_a avg @m.xdut.xg1p.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
+meas tran second_a avg @m.xdut.xg2p.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
+
+* rising trip, counted only when ibias falls to a tenth within 0.1 ms of below
+let guard_up = missing
+let guard_rise_at = missing
+meas tran guard_up when v(below)=$&half rise=1 td=1.1m
+meas tran guard_rise_at find v(vref) when v(below)=$&half rise=1 td=1.1m
+let ibias_edge = missing
+let cut_at = missing
+if guard_up > missing
+  let edge_before = guard_up - 20u
+  meas tran ibias_edge find i(vring) at=$&edge_before
+  if ibias_edge > missing
+    let cut_level = 0.1 * ibias_edge
+    meas tran cut_at when i(vring)=$&cut_level cross=1 td=$&edge_before
+  end
+end
+
+* held at vdd
+let top_below = missing
+let ibias_top_a = missing
+meas tran top_below min v(below) from=27.5m to=28.1m
+meas tran ibias_top_a avg i(vring) from=27.5m to=28.1m
+
+* falling trip
+let guard_fall_at = missing
+meas tran guard_fall_at find v(vref) when v(below)=$&half fall=1 td=28.1m
+
+if rest_below > missing
+  if rest_below < $&half
+    if stack_a > missing
+      if first_a > missing
+        if second_a > missing
+          let guard_idd_na = 1e9 * (abs(stack_a) + abs(first_a) + abs(second_a))
+          echo "guard_idd_na = $&guard_idd_na"
+        end
+      end
+    end
+  end
+end
+if cut_at > missing
+  if cut_at < guard_up + 0.1m
+    let guard_rise_v = guard_rise_at
+    echo "guard_rise_v = $&guard_rise_v"
+  end
+end
+if guard_fall_at > missing
+  let guard_fall_v = guard_fall_at
+  echo "guard_fall_v = $&guard_fall_v"
+end
+if top_below > missing
+  if top_below > $&half
+    if ibias_top_a > missing
+      let ibias_guard_na = -1e9 * ibias_top_a
+      echo "ibias_guard_na = $&ibias_guard_na"
+    end
   end
 end
 .endc

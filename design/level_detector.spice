@@ -59,7 +59,9 @@ XDPW       vneg     vdd      pwell_diode  area=1100 perim=440
 * gives a low VGS at nA (0.29 V at 1.4 nA for L = 0.5 um at tt in a run).
 xcsense    smirror  vref     dsense   vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcref      rmirror  vdd      dref     vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcbias     ibias    vdd      dbias    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ring bias, its gate dropped to vss by the reference guard
+xcbias     ibias    enable   dbias    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Sense mirror
@@ -109,10 +111,65 @@ xfirst     n1       compare  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42
 xi2p       n2       n1       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2n       n2       n1       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xi3p       n3       n2       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3p       n3p      n2       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3g       n3       guard    n3p      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3n       n3       n2       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output, drives the kit buffer with edges of 20 to 70 ns in corner runs
 xpbelow    below    n3       vdd      vdd   sky130_fd_pr__pfet_01v8_hvt   w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnbelow    below    n3       vss      vss   sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Reference guard
+* ------------------------------------------------------------------------------
+* The loop trips at VNEG = -vref, so a vref pin floating above its range
+* would drive the 1.8 V gates past their rating. A 5 V pfet stack at vref
+* weakens as vref rises while a 5 V nfet pair at vref gains current, and
+* guard_n falls once vref passes 0.65 to 0.72 V over the corners. Below the
+* trip the branch carries only the pair's subthreshold current (0.18 nA at
+* vref = 0.6 V at tt, 1.1 nA at ff).
+*
+* The slow corner's low supply offsets its higher thresholds, and the trip
+* moves with vdd by 0.3 to 0.4 V/V. At ss and 1.98 V it rose to 0.79 V, and
+* at ff and 1.62 V it fell to 0.61 V, with the release at 0.60 V.
+*
+* guard_n starts low, so below is asserted during the supply ramp and is
+* released about 20 us after a 100 us ramp at ss.
+
+* ten at the 20 um bin end give 1.1 nA at the trip at tt in a ramp run
+xgp0       gp1      vref     vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp1       gp2      vref     gp1      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp2       gp3      vref     gp2      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp3       gp4      vref     gp3      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp4       gp5      vref     gp4      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp5       gp6      vref     gp5      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp6       gp7      vref     gp6      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp7       gp8      vref     gp7      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp8       gp9      vref     gp8      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp9       guard_n  vref     gp9      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* L sets the trip (0.71 V at tt), W = 0.84 for a trip sigma of 1.2 mV
+* in eight mismatch runs at tt
+xgn0       guard_n  vref     gn1      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.84 l=12   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn1       gn1      vref     vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.84 l=12   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* a quarter of the pair while the guard holds, 15 to 18 mV of hysteresis
+xgh0       guard_n  vref     gh1      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgh1       gh1      vref     gh2      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgh2       gh2      vref     gh3      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgh3       gh3      vref     gh4      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xghs       gh4      guard    vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* L = 4 um keeps the crossbar current under 0.2 uA while guard_n snaps
+* (60 us at ff in a ramp run)
+xg1p       guard    guard_n  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1n       guard    guard_n  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* enable, vdd on the ring bias cascode unless the guard holds
+xg2p       enable   guard    vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg2n       enable   guard    vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* n3 is forced low with its pull-up cut (xi3g), so below stays asserted. A
+* pull-down on n1 instead added 4 % to the ff delay through the slow n1 edge.
+xforce     n3       guard    vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends level_detector

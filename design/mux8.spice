@@ -43,8 +43,8 @@ XBB det_below vss vss vdd vdd below sky130_fd_sc_hd__buf_2
 * Junctions of the drawn p-wells at vneg over deep n-well, in um2 and um. They
 * stand here, because the capacitance extraction of a drawn block gives no
 * well diode.
-XDPWB vneg vdd pwell_diode area=480 perim=104
-XDPWP vneg vdd pwell_diode area=120 perim=44
+XDPWB vneg vdd pwell_diode area=224 perim=172
+XDPWP vneg vdd pwell_diode area=33.7 perim=32
 
 * vneg bus from the pump to the bank, estimated
 CWNEG vneg vss 50f

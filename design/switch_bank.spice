@@ -25,20 +25,4 @@ XS6 in6 com gate6 vss mux_switch
 XD7 sel_n7 gate7 vneg vdd vss cutoff_driver
 XS7 in7 com gate7 vss mux_switch
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* com bus over eight channels, estimated
-CCOM com vss 30f
-* vneg bus along the drivers, estimated
-CVNEG vneg vss 20f
-* gate wires, estimated
-CG0 gate0 vss 1f
-CG1 gate1 vss 1f
-CG2 gate2 vss 1f
-CG3 gate3 vss 1f
-CG4 gate4 vss 1f
-CG5 gate5 vss 1f
-CG6 gate6 vss 1f
-CG7 gate7 vss 1f
 .ends switch_bank
