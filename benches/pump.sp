@@ -24,9 +24,13 @@ rcap caps cap 1k
 
 xdut gx gy cap vneg vdd 0 charge_pump
 * junction of the pump's drawn p-well, in um2 and um
-xdpw vneg vdd pwell_diode area=120 perim=44
+xdpw vneg vdd pwell_diode area=33.7 perim=32
 
 .option method=gear
+
+* p2 as the last gx window left it; the gated plate driver floats it, and the
+* operating point would set it on gmin alone
+.ic v(xdut.p2)=0
 
 .control
 save i(vneg) i(vdd) v(xdut.a) v(xdut.b) v(xdut.wx) v(xdut.wy)
