@@ -24,7 +24,9 @@ ven en_src 0 pwl(0 0 3m 0 3.0001m {vdd})
 
 .control
 save v(xdut.vneg) v(cal_fail) v(vref)
-tran 1u 6m
+* steps of at most 100 ns, because longer ones across the ring's edges took
+* about 15 Newton iterations each and ran slower overall
+tran 1u 6m 0 100n
 meas tran vneg_min_v min v(xdut.vneg)
 meas tran vref_start_v find v(vref) at=1u
 meas tran vref_end_v find v(vref) at=5.9m

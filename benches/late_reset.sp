@@ -23,7 +23,9 @@ ven en_src 0 pwl(0 0 0.1m {vdd})
 
 .control
 save v(vdd) v(xdut.vneg) v(below) v(cal_done) v(cal_fail) v(com) v(src0) v(trim0) v(trim1) v(trim2)
-tran 1u 13m
+* steps of at most 100 ns, because longer ones across the ring's edges took
+* about 15 Newton iterations each and ran slower overall
+tran 1u 13m 0 100n
 wrdata late_reset.txt v(vdd) v(xdut.vneg) v(below) v(cal_done) v(cal_fail) v(com) v(src0)
 meas tran trim0_v find v(trim0) at=12.9m
 meas tran trim1_v find v(trim1) at=12.9m

@@ -32,7 +32,9 @@ xref rin0 0 0 0 0 0 0 0 rcom 0 rsel rsel rsel rsel rsel rsel rsel 0 vdd 0 switch
 
 .control
 save v(vdd) v(xdut.vneg) v(below) v(cal_fail) v(cal_done) i(visel) i(viref)
-tran 1u 11m
+* steps of at most 100 ns, because longer ones across the ring's edges took
+* about 15 Newton iterations each and ran slower overall
+tran 1u 11m 0 100n
 let isel = -i(visel)
 let iref = -i(viref)
 wrdata leakage.txt v(vdd) v(xdut.vneg) v(below) v(cal_fail) v(cal_done) isel iref

@@ -21,7 +21,9 @@ ven en_src 0 pwl(0 0 3m 0 3.0001m {vdd})
 
 .control
 save v(xdut.vneg) v(cal_fail)
-tran 1u 6m
+* steps of at most 100 ns, because longer ones across the ring's edges took
+* about 15 Newton iterations each and ran slower overall
+tran 1u 6m 0 100n
 meas tran vneg_min_v min v(xdut.vneg)
 meas tran fail_v find v(cal_fail) at=5.9m
 let cal_fail = fail_v gt 0.9

@@ -26,6 +26,10 @@ vt2      t2    0  0
 
 xdut     en_n  t0  t1  t2  ibias  gx  gy  cap  vdd  0  ring_osc
 
+* runs = 1 keeps the code-7 free run alone, for the mismatch samples
+.param runs=13
+vruns    runs  0  {runs}
+
 * gate level shifters and plate drivers of the pump
 cgx      gx   0  10f
 cgy      gy   0  10f
@@ -44,6 +48,7 @@ ccap     cap  0  10f
 .control
 save v(gx) v(gy) v(cap) v(xdut.en) i(vdd)
 let vsup = @vdd[dc]
+let runs = @vruns[dc]
 let vh = vsup / 2
 let v10 = 0.1 * vsup
 let v90 = 0.9 * vsup
@@ -72,7 +77,7 @@ let idd_stopped_na = 0
 * stop run steps en_n high at its own tenth of one code-7 period, one period
 * after the start-up, and low again three periods later.
 let run = 0
-while run lt 13
+while run lt runs
   let code = 7
   let tstop = 250e-6
   if run eq 1
@@ -384,8 +389,9 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Every figure is printed only when all thirteen runs finished their walks.
-if (run_failed eq 0) & (run eq 13)
+* Every figure is printed only when all its runs finished their walks.
+let done = (run_failed eq 0) & (run eq runs)
+if done & (runs eq 13)
   let min_gap_ns = gap_min * 1e9
   let min_margin_ns = margin_min * 1e9
   let edge_ns = edge_max * 1e9
@@ -394,7 +400,11 @@ if (run_failed eq 0) & (run eq 13)
   print idd_na_4 idd_stopped_na
   print edge_ns min_gap_ns min_margin_ns enable_delay_ns
   print order_errors stop_errors restart_errors
-else
+end
+if done & (runs eq 1)
+  print freq_khz_7 order_errors
+end
+if done eq 0
   echo "error: a run ended before its windows could be walked"
 end
 .endc

@@ -34,12 +34,8 @@ xdpw vneg vdd pwell_diode area=33.7 perim=32
 
 .control
 save i(vneg) i(vdd) v(xdut.a) v(xdut.b) v(xdut.wx) v(xdut.wy)
-+ v(xdut.xlsx.outb) v(xdut.xlsx.cuta) v(xdut.xlsx.cutb)
-+ v(xdut.xlsy.outb) v(xdut.xlsy.cuta) v(xdut.xlsy.cutb)
-+ @m.xdut.xlsx.xna.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xlsx.xnb.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xlsy.xna.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xlsy.xnb.msky130_fd_pr__nfet_g5v0d10v5[id]
++ v(xdut.xlsx_outb) v(xdut.xlsx_cuta) v(xdut.xlsx_cutb)
++ v(xdut.xlsy_outb) v(xdut.xlsy_cuta) v(xdut.xlsy_cutb)
 let vsup = @vdd[dc]
 
 * ------------------------------------------------------------------------------
@@ -52,12 +48,12 @@ let lowest_0 = vecmin(v(xdut.a))
 let lowest_0 = min(lowest_0, vecmin(v(xdut.b)))
 let lowest_0 = min(lowest_0, vecmin(v(xdut.wx)))
 let lowest_0 = min(lowest_0, vecmin(v(xdut.wy)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx.outb)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx.cuta)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx.cutb)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy.outb)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy.cuta)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy.cutb)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx_outb)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx_cuta)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx_cutb)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy_outb)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy_cuta)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_0 = (0 - lowest_0) * 1e3
 print pump_na_0 forward_bias_mv_0
 set worst_0 = "$&forward_bias_mv_0"
@@ -69,25 +65,20 @@ alter vneg dc = -0.5
 tran 2n 122u 0 5n
 meas tran ineg_050 avg i(vneg) from=42u to=122u
 meas tran qdd_050 integ i(vdd) from=42u to=122u
-meas tran qxa_050 integ @m.xdut.xlsx.xna.msky130_fd_pr__nfet_g5v0d10v5[id] from=42u to=122u
-meas tran qxb_050 integ @m.xdut.xlsx.xnb.msky130_fd_pr__nfet_g5v0d10v5[id] from=42u to=122u
-meas tran qya_050 integ @m.xdut.xlsy.xna.msky130_fd_pr__nfet_g5v0d10v5[id] from=42u to=122u
-meas tran qyb_050 integ @m.xdut.xlsy.xnb.msky130_fd_pr__nfet_g5v0d10v5[id] from=42u to=122u
 let pump_na_050 = -ineg_050 * 1e9
 let supply_charge_pc = -qdd_050 / 4 * 1e12
-let vneg_charge_window_fc = (qxa_050 + qxb_050 + qya_050 + qyb_050) / 4 * 1e15
 let lowest_050 = vecmin(v(xdut.a))
 let lowest_050 = min(lowest_050, vecmin(v(xdut.b)))
 let lowest_050 = min(lowest_050, vecmin(v(xdut.wx)))
 let lowest_050 = min(lowest_050, vecmin(v(xdut.wy)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx.outb)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx.cuta)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx.cutb)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy.outb)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy.cuta)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy.cutb)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx_outb)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx_cuta)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx_cutb)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy_outb)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy_cuta)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_050 = (-0.5 - lowest_050) * 1e3
-print pump_na_050 forward_bias_mv_050 supply_charge_pc vneg_charge_window_fc
+print pump_na_050 forward_bias_mv_050 supply_charge_pc
 set worst_050 = "$&forward_bias_mv_050"
 
 * ------------------------------------------------------------------------------
@@ -101,12 +92,12 @@ let lowest_070 = vecmin(v(xdut.a))
 let lowest_070 = min(lowest_070, vecmin(v(xdut.b)))
 let lowest_070 = min(lowest_070, vecmin(v(xdut.wx)))
 let lowest_070 = min(lowest_070, vecmin(v(xdut.wy)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx.outb)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx.cuta)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx.cutb)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy.outb)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy.cuta)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy.cutb)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx_outb)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx_cuta)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx_cutb)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy_outb)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy_cuta)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_070 = (-0.7 - lowest_070) * 1e3
 print pump_na_070 forward_bias_mv_070
 set worst_070 = "$&forward_bias_mv_070"
@@ -126,12 +117,12 @@ let lowest_250k = vecmin(v(xdut.a))
 let lowest_250k = min(lowest_250k, vecmin(v(xdut.b)))
 let lowest_250k = min(lowest_250k, vecmin(v(xdut.wx)))
 let lowest_250k = min(lowest_250k, vecmin(v(xdut.wy)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx.outb)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx.cuta)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx.cutb)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy.outb)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy.cuta)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy.cutb)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx_outb)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx_cuta)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx_cutb)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy_outb)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy_cuta)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_250khz = (-0.5 - lowest_250k) * 1e3
 print pump_na_050_250khz forward_bias_mv_250khz
 set worst_250khz = "$&forward_bias_mv_250khz"

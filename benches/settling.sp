@@ -14,7 +14,9 @@ vsrc7 src7 0 0
 
 .control
 save v(com) v(in0) v(xdut.vneg)
-tran 1u 1.02m
+* steps of at most 100 ns, because longer ones across the ring's edges took
+* about 15 Newton iterations each and ran slower overall
+tran 1u 1.02m 0 100n
 wrdata settling.txt v(com) v(in0)
 meas tran vneg_at_change find v(xdut.vneg) at=0.999m
 print vneg_at_change

@@ -19,7 +19,9 @@ ven en_src 0 pwl(0 0 0.1m {vdd})
 
 .control
 save v(vdd) v(below) v(cal_fail) v(cal_done) i(vdd)
-tran 1u 11m
+* steps of at most 100 ns, because longer ones across the ring's edges took
+* about 15 Newton iterations each and ran slower overall
+tran 1u 11m 0 100n
 let idd = -i(vdd)
 wrdata supply.txt v(vdd) v(below) v(cal_fail) v(cal_done) idd
 .endc

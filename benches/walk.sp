@@ -21,7 +21,9 @@ ven en_src 0 pwl(0 0 0.1m {vdd})
 
 .control
 save v(vdd) v(cal_fail) v(com) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(cal_done)
-tran 1u 11m
+* steps of at most 100 ns, because longer ones across the ring's edges took
+* about 15 Newton iterations each and ran slower overall
+tran 1u 11m 0 100n
 wrdata walk.txt v(vdd) v(cal_fail) v(com) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)
 meas tran done_at when v(cal_done)=0.9 rise=1
 print done_at

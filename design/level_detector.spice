@@ -66,58 +66,85 @@ xcbias     ibias    enable   dbias    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42
 * ------------------------------------------------------------------------------
 * Sense mirror
 * ------------------------------------------------------------------------------
-* Units of L = 2 um keep the gate load of this node near 20 fF, a pole of
-* about 0.2 us at ff against the 5 us lag of the sense stack.
+* Units of L = 2 um keep the gate load of smirror near 20 fF, a pole of about
+* 0.2 us at ff against the 2.5 to 9 us that the sense stack takes to pass a
+* 10 mV step to its drain (ff to ss in step runs).
 xsdiode0   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdiode1   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Five units against three reference units, and a sixth while below is high,
 * so the trip moves by ln(6/5) of sense current (11 to 15 mV in corner runs).
-xpull0     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull1     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull2     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull3     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull4     pull     smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphys0     pull     smirror  extra    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpswitch   extra    n1       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The sixth unit is switched from n3 to keep its gate off the current-limited
+* n1 node.
+xpull0     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull3     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull4     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xphys0     compare  smirror  extra    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpswitch   extra    n3       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* The follower keeps the six unit drains off compare and holds compare at
-* most vdd - VGS (0.89 V at tt), which shortens the return to the threshold.
-xfollow    pull     vdd      compare  vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ------------------------------------------------------------------------------
+* Compare clamp
+* ------------------------------------------------------------------------------
+* A 10 mV overdrive moves compare with tenths of a nanoamp, so its swing sets
+* most of the delay. While below is high the diode holds compare 50 to 70 mV
+* above the first stage threshold (0.30 to 0.47 V at the 5 mV holds in corner
+* runs). A follower from vdd held it at 0.70 to 0.88 V instead, and its drain
+* node rose to 1.18 V at ss and had to come down first. L = 0.5 um keeps the
+* diode current at the threshold small against the compare current.
+xclamp     compare  compare  clampx   vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The diode carries the excess of the sense copy, which grows with |VNEG|, so
+* it is limited to one reference current (two units at half of it). Past that
+* compare rises toward vdd, which only happens well beyond the fall trip.
+xclampl0   clampx   nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampl1   clampx   nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Reference mirrors
 * ------------------------------------------------------------------------------
-* Three units of the reference current pull compare down from vdd, so the
-* compare current is triple the sense current while VNEG sees only one.
-xrdiode    rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The reference diode is two units, so one feed unit passes half the
+* reference current and six pull-down units give three. The half feed pays
+* for the clamp current.
+xrdiode0   rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdiode1   rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfeed     nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xndiode    nmirror  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpulldown0 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpulldown1 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpulldown2 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown3 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown4 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown5 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output stages
 * ------------------------------------------------------------------------------
-* The first stage is limited to one reference current, and its threshold is
-* the VGS of a 5 V nfet at that current (0.3 to 0.5 V over the corners).
+* The first stage is limited to one reference current. An lvt input puts its
+* threshold at 0.26 to 0.40 V over the corners, close above the 0.16 to 0.18 V
+* where compare rests while below is low. L = 0.25 um holds n1 under 20 mV
+* with compare on the clamp at ff, where L = 0.5 um left n1 at 0.23 V and the
+* next stage conducting.
 xlimit0    n1       rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfirst     n1       compare  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit1    n1       rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirst     n1       compare  vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 5 V inverters read the slow n1 and n2 edges, because their crossbar peak
-* near mid-rail is tens of nA (40 to 80 fC an edge at tt in a run).
-xi2p       n2       n1       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi2n       n2       n1       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* n2 reads the slow n1 through an lvt nfet, so n1 has to rise only to 0.38 to
+* 0.45 V. The pull-up is starved from rmirror to bound the current through the
+* stage while n1 passes that level.
+xi2s       n2s      rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2p       n2       n1       n2s      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2n       n2       n1       vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xi3p       n3p      n2       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3g       n3       guard    n3p      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3n       n3       n2       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output, drives the kit buffer with edges of 20 to 70 ns in corner runs
-xpbelow    below    n3       vdd      vdd   sky130_fd_pr__pfet_01v8_hvt   w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnbelow    below    n3       vss      vss   sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbelow    below    n3       vdd      vdd   sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnbelow    below    n3       vss      vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Reference guard
