@@ -24,7 +24,7 @@ rcap caps cap 1k
 
 xdut gx gy cap vneg vdd 0 charge_pump
 * junction of the pump's drawn p-well, in um2 and um
-xdpw vneg vdd pwell_diode area=35.7 perim=33.6
+xdpw vneg vdd pwell_diode area=33.7 perim=32
 
 .option method=gear
 
@@ -34,8 +34,8 @@ xdpw vneg vdd pwell_diode area=35.7 perim=33.6
 
 .control
 save i(vneg) i(vdd) v(xdut.a) v(xdut.b) v(xdut.wx) v(xdut.wy)
-+ v(xdut.xwin_parkx) v(xdut.xwin_tiex)
-+ v(xdut.xwin_parky) v(xdut.xwin_tiey)
++ v(xdut.xlsx_outb) v(xdut.xlsx_cuta) v(xdut.xlsx_cutb)
++ v(xdut.xlsy_outb) v(xdut.xlsy_cuta) v(xdut.xlsy_cutb)
 let vsup = @vdd[dc]
 
 * ------------------------------------------------------------------------------
@@ -48,10 +48,12 @@ let lowest_0 = vecmin(v(xdut.a))
 let lowest_0 = min(lowest_0, vecmin(v(xdut.b)))
 let lowest_0 = min(lowest_0, vecmin(v(xdut.wx)))
 let lowest_0 = min(lowest_0, vecmin(v(xdut.wy)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xwin_parkx)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xwin_tiex)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xwin_parky)))
-let lowest_0 = min(lowest_0, vecmin(v(xdut.xwin_tiey)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx_outb)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx_cuta)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsx_cutb)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy_outb)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy_cuta)))
+let lowest_0 = min(lowest_0, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_0 = (0 - lowest_0) * 1e3
 print pump_na_0 forward_bias_mv_0
 set worst_0 = "$&forward_bias_mv_0"
@@ -69,10 +71,12 @@ let lowest_050 = vecmin(v(xdut.a))
 let lowest_050 = min(lowest_050, vecmin(v(xdut.b)))
 let lowest_050 = min(lowest_050, vecmin(v(xdut.wx)))
 let lowest_050 = min(lowest_050, vecmin(v(xdut.wy)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xwin_parkx)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xwin_tiex)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xwin_parky)))
-let lowest_050 = min(lowest_050, vecmin(v(xdut.xwin_tiey)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx_outb)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx_cuta)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsx_cutb)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy_outb)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy_cuta)))
+let lowest_050 = min(lowest_050, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_050 = (-0.5 - lowest_050) * 1e3
 print pump_na_050 forward_bias_mv_050 supply_charge_pc
 set worst_050 = "$&forward_bias_mv_050"
@@ -88,10 +92,12 @@ let lowest_070 = vecmin(v(xdut.a))
 let lowest_070 = min(lowest_070, vecmin(v(xdut.b)))
 let lowest_070 = min(lowest_070, vecmin(v(xdut.wx)))
 let lowest_070 = min(lowest_070, vecmin(v(xdut.wy)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xwin_parkx)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xwin_tiex)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xwin_parky)))
-let lowest_070 = min(lowest_070, vecmin(v(xdut.xwin_tiey)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx_outb)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx_cuta)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsx_cutb)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy_outb)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy_cuta)))
+let lowest_070 = min(lowest_070, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_070 = (-0.7 - lowest_070) * 1e3
 print pump_na_070 forward_bias_mv_070
 set worst_070 = "$&forward_bias_mv_070"
@@ -111,10 +117,12 @@ let lowest_250k = vecmin(v(xdut.a))
 let lowest_250k = min(lowest_250k, vecmin(v(xdut.b)))
 let lowest_250k = min(lowest_250k, vecmin(v(xdut.wx)))
 let lowest_250k = min(lowest_250k, vecmin(v(xdut.wy)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xwin_parkx)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xwin_tiex)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xwin_parky)))
-let lowest_250k = min(lowest_250k, vecmin(v(xdut.xwin_tiey)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx_outb)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx_cuta)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsx_cutb)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy_outb)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy_cuta)))
+let lowest_250k = min(lowest_250k, vecmin(v(xdut.xlsy_cutb)))
 let forward_bias_mv_250khz = (-0.5 - lowest_250k) * 1e3
 print pump_na_050_250khz forward_bias_mv_250khz
 set worst_250khz = "$&forward_bias_mv_250khz"

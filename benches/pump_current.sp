@@ -24,7 +24,7 @@ rcap caps cap 1k
 
 xdut gx gy cap vneg vdd 0 charge_pump
 * drawn p-well over deep n-well, in um2 and um
-xdpw vneg vdd pwell_diode area=35.7 perim=33.6
+xdpw vneg vdd pwell_diode area=33.7 perim=32.0
 
 .option method=gear
 

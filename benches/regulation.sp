@@ -15,13 +15,13 @@ vsrc7 src7 0 0
 .control
 * p-well nodes of the pump and its window shifters, for the forward bias
 save v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b) v(xdut.xpump.wx) v(xdut.xpump.wy)
-+ v(xdut.xpump.xwin_parkx) v(xdut.xpump.xwin_parky) v(xdut.xpump.xwin_tiex)
-+ v(xdut.xpump.xwin_tiey)
++ v(xdut.xpump.xlsx_outb) v(xdut.xpump.xlsy_outb) v(xdut.xpump.xlsx_cuta) v(xdut.xpump.xlsx_cutb)
++ v(xdut.xpump.xlsy_cuta) v(xdut.xpump.xlsy_cutb)
 * steps of at most 100 ns, because longer ones across the ring's edges took
 * about 15 Newton iterations each and ran slower overall
 tran 1u 3m 0 100n
 wrdata regulation.txt v(vdd) v(xdut.vneg) v(below) v(xdut.xpump.a) v(xdut.xpump.b) v(xdut.xpump.wx)
-+ v(xdut.xpump.wy) v(xdut.xpump.xwin_parkx) v(xdut.xpump.xwin_parky) v(xdut.xpump.xwin_tiex)
-+ v(xdut.xpump.xwin_tiey)
++ v(xdut.xpump.wy) v(xdut.xpump.xlsx_outb) v(xdut.xpump.xlsy_outb) v(xdut.xpump.xlsx_cuta)
++ v(xdut.xpump.xlsx_cutb) v(xdut.xpump.xlsy_cuta) v(xdut.xpump.xlsy_cutb)
 .endc
 .end

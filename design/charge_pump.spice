@@ -7,22 +7,23 @@
 * so that the joined node never dips below vneg. Each plate edge passes a
 * series switch that only its own window opens, so a plate cannot move while
 * its flying node floats, whatever state the ring powers up in.
-.include window_shifter.spice
+.include level_shifter.spice
 
 .subckt charge_pump gx gy cap vneg vdd vss
 
 * ------------------------------------------------------------------------------
 * Gate windows, vneg to vdd
 * ------------------------------------------------------------------------------
-XWIN gx gy cap wx wy vneg vdd vss window_shifter
+XLSX gx wx vneg vdd vss level_shifter
+XLSY gy wy vneg vdd vss level_shifter
 
 * ------------------------------------------------------------------------------
 * Transfer devices, isolated p-well at vneg
 * ------------------------------------------------------------------------------
 * minimum devices, the plate current drops under 30 mV across them
-XN1 vss wx a vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.0588 as=0.0588 pd=0.70 ps=0.70
+XN1 vss wx a vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 XN2 a wy b vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
-XN3 b wx vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.0588 as=0.0945 pd=0.70 ps=0.87
+XN3 b wx vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.0588 as=0.1932 pd=0.7 ps=1.76
 
 * ------------------------------------------------------------------------------
 * Plate drivers

@@ -44,7 +44,7 @@ XBB det_below vss vss vdd vdd below sky130_fd_sc_hd__buf_2
 * stand here, because the capacitance extraction of a drawn block gives no
 * well diode.
 XDPWB vneg vdd pwell_diode area=224 perim=172
-XDPWP vneg vdd pwell_diode area=35.7 perim=33.6
+XDPWP vneg vdd pwell_diode area=33.7 perim=32
 
 * vneg bus from the pump to the bank, estimated
 CWNEG vneg vss 50f

@@ -170,49 +170,16 @@ def mim(x0, y0, x1, y1, vias):
 
 
 # ------------------------------------------------------------------------------
-# Track helpers
-# ------------------------------------------------------------------------------
-def pin(x, y):
-    """li pad carried up to metal 2."""
-    mcon(x, y, 0.26, 0.32)
-    via1(x, y)
-
-
-def drop(x, y_from, y_to):
-    """Metal-2 riser from a via at y_from to a pin at y_to."""
-    via1(x, y_from)
-    wire(MET2, x, y_from, x, y_to, 0.26)
-    pin(x, y_to)
-
-
-def track(y, pins):
-    """Metal-3 track joining li pins (x, y_pin) through metal-2 risers."""
-    xs = [x for x, _ in pins]
-    wire(MET3, min(xs), y, max(xs), y, 0.3)
-    for x, y_pin in pins:
-        pin(x, y_pin)
-        wire(MET2, x, y_pin, x, y, 0.28)
-        via2(x, y)
-
-
-# ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 # The reservoir fills the bottom of the cell, away from the plate drivers and
-# the gate windows. The isolated p-well sits above it with one row of nfets
-# (window X, the transfer devices, window Y) and the windows' 5 V pfets in the
-# top of the n-well ring. The phase inverters and the plate drivers run along
-# the 1.8 V band at the top.
+# the gate windows. The isolated p-well sits above it with the level shifters'
+# thick-oxide halves on both sides of the transfer devices, and the 1.8 V
+# band with the shifter inputs and the plate drivers runs along the top.
 Y0         = 65.5          # bottom of the p-well strips
+X_SHIFT_X  = 24.0          # window X shifter, drawn mirrored
 X_TRANSFER = 28.74         # N1, N2, N3
-Y_PARK     = Y0 + 1.63     # metal-3 tracks of parkx and parky
-Y_WY       = Y0 + 0.98     # metal-3 track of wy
-Y_WX       = Y0 - 0.75     # metal-3 track of wx
-Y_GXB_LOW  = Y0 - 1.40     # metal-3 track of gxb to QPY
-Y_GATE_P   = Y0 + 2.235    # gate contacts above the window pfets
-Y_GXB      = Y0 + 3.55     # gxb track between the ring and the 1.8 V band
-Y_GYB      = Y0 + 4.05     # gyb track
-Y_CAPB     = Y0 + 4.55     # capb track
+X_SHIFT_Y  = 32.54         # window Y shifter
 Y_VSS      = Y0 + 5.805    # 1.8 V band: vss rail
 Y_LV_N     = Y0 + 6.5      # nfet row
 Y_LV_P     = Y0 + 7.7      # pfet row
@@ -222,24 +189,24 @@ Y_TOP      = Y0 + 11.6     # cap port end
 Y_SHIELD   = Y0 + 11.8     # vss shield over the plate straps
 Y_GX       = Y0 + 12.4     # gx track and port end
 Y_GY       = Y0 + 13.0     # gy track and port end
-Y_CAP      = Y0 + 13.6     # cap track
+
 # ------------------------------------------------------------------------------
 # Isolated p-well: deep n-well, n-well ring and its taps
 # ------------------------------------------------------------------------------
-rect(DNWELL, 22.37, Y0 - 2.53, 38.71, Y0 + 2.94)
+rect(DNWELL, 22.37, Y0 - 2.53, 37.91, Y0 + 2.94)
 rect(NWELL, 21.97, Y0 - 2.93, 23.40, Y0 + 3.34)
-rect(NWELL, 37.68, Y0 - 2.93, 39.11, Y0 + 3.34)
-rect(NWELL, 21.97, Y0 - 2.93, 39.11, Y0 - 1.50)
-rect(NWELL, 21.97, Y0 + 1.00, 39.11, Y0 + 3.34)
-rect(HVI, 21.97, Y0 - 2.93, 39.11, Y0 + 3.34)
+rect(NWELL, 36.88, Y0 - 2.93, 38.31, Y0 + 3.34)
+rect(NWELL, 21.97, Y0 - 2.93, 38.31, Y0 - 1.50)
+rect(NWELL, 21.97, Y0 + 1.00, 38.31, Y0 + 3.34)
+rect(HVI, 21.97, Y0 - 2.93, 38.31, Y0 + 3.34)
 tap_strip("n", 22.30, Y0 - 2.19, 22.71, Y0 + 2.60)
-tap_strip("n", 38.37, Y0 - 2.19, 38.78, Y0 + 2.60)
-tap_strip("n", 22.30, Y0 - 2.60, 38.78, Y0 - 2.19)
-tap_strip("n", 22.30, Y0 + 2.60, 38.78, Y0 + 3.01)
+tap_strip("n", 37.57, Y0 - 2.19, 37.98, Y0 + 2.60)
+tap_strip("n", 22.30, Y0 - 2.60, 37.98, Y0 - 2.19)
+tap_strip("n", 22.30, Y0 + 2.60, 37.98, Y0 + 3.01)
 rect(LI, 22.425, Y0 - 2.48, 22.595, Y0 + 2.89)
-rect(LI, 38.495, Y0 - 2.48, 38.665, Y0 + 2.89)
-rect(LI, 22.425, Y0 - 2.48, 38.665, Y0 - 2.31)
-rect(LI, 22.425, Y0 + 2.72, 38.665, Y0 + 2.89)
+rect(LI, 37.695, Y0 - 2.48, 37.865, Y0 + 2.89)
+rect(LI, 22.425, Y0 - 2.48, 37.865, Y0 - 2.31)
+rect(LI, 22.425, Y0 + 2.72, 37.865, Y0 + 2.89)
 # ring tied to the vdd riser beside the drivers
 for x in (23.0, 28.3, 31.9, 37.3):
     mcon(x, Y0 + 2.805, 0.29, 0.23)
@@ -249,7 +216,7 @@ via1(40.5, Y0 + 2.805)
 # p-well tap at vneg
 # The vneg sources land on the rail with contacts of their own, and the tap's
 # li stops short of them, so the tap reaches vneg through the rail alone.
-SOURCES = (X_TRANSFER - 2.97, X_TRANSFER + 2.66, X_TRANSFER + 6.61)
+SOURCES = (X_SHIFT_X + 1.87, X_TRANSFER + 2.66, X_SHIFT_Y + 1.87)
 rect(TAP, 23.53, Y0 - 1.30, 36.75, Y0 - 0.89)
 rect(PSDM, 23.405, Y0 - 1.425, 36.875, Y0 - 0.765)
 for low, high in zip((23.75,) + tuple(x + 0.42 for x in SOURCES),
@@ -265,6 +232,71 @@ wire(MET1, 23.855, Y0 - 1.095, 36.445, Y0 - 1.095, 0.23)
 label(MET1, "vneg", 35.0, Y0 - 1.095)
 
 # ------------------------------------------------------------------------------
+# Level shifters, thick-oxide half
+# ------------------------------------------------------------------------------
+# Local x runs from the strip's left end; the X shifter is mirrored so that
+# its output faces the transfer devices.
+SHIFTER_N_GATES = ((0.29, 0.5), (1.07, 0.5), (2.17, 0.5), (2.95, 0.5))
+SHIFTER_N_CONTACTS = (0.15, 0.93, 1.87, 2.81, 3.595)
+SHIFTER_P_GATES = ((0.29, 0.5), (2.95, 0.5))
+SHIFTER_P_CONTACTS = (0.15, 1.87, 3.595)
+SHIFTER_LENGTH = 3.74
+
+
+def shifter_high(origin, mirrored):
+    def at(local):
+        return snap(origin + (SHIFTER_LENGTH - local if mirrored else local))
+
+    def gates(pairs):
+        return [(at(x0 + length) if mirrored else at(x0), length) for x0, length in pairs]
+
+    n_gates = gates(SHIFTER_N_GATES)
+    p_gates = gates(SHIFTER_P_GATES)
+    # minimum 5 V devices, W 0.42 and L 0.5 as in the schematic
+    mos("n", Y0, 0.42, origin, origin + SHIFTER_LENGTH, n_gates,
+        [at(x) for x in SHIFTER_N_CONTACTS])
+    mos("p", Y0 + 1.40, 0.42, origin, origin + SHIFTER_LENGTH, p_gates,
+        [at(x) for x in SHIFTER_P_CONTACTS])
+
+    # inputs: one poly line through both strips, contact above the pfets
+    for x0, length in p_gates:
+        rect(POLY, x0, Y0 + 0.42, x0 + length, Y0 + 1.40)
+    input_contacts = [gate_contact(x0, length, Y0 + 1.82, +1, 0.235) for x0, length in p_gates]
+
+    # out: left column to the upper cross gate
+    out_x, outb_x = at(0.15), at(3.595)
+    cross_up = gate_contact(*n_gates[2], Y0 + 0.42, +1)
+    cross_down = gate_contact(*n_gates[1], Y0, -1)
+    rect(LI, out_x - 0.085, Y0 - 0.37, out_x + 0.085, Y0 + 1.775)
+    rect(LI, min(out_x, cross_up[0]) - 0.165, Y0 + 0.62, max(out_x, cross_up[0]) + 0.165, Y0 + 0.79)
+
+    # outb: right column to the lower cross gate, on metal 1
+    rect(LI, outb_x - 0.085, Y0 - 0.37, outb_x + 0.085, Y0 + 1.775)
+    mcon(outb_x, Y0 - 0.285, 0.29, 0.23)
+    mcon(cross_down[0], Y0 - 0.285, 0.29, 0.23)
+    wire(MET1, outb_x, Y0 - 0.285, cross_down[0], Y0 - 0.285, 0.23)
+
+    # vneg source down to the well tap, vdd source up to the ring tap
+    middle = at(1.87)
+    rect(LI, middle - 0.085, Y0 - 1.18, middle + 0.085, Y0 + 0.20)
+    rect(LI, middle - 0.085, Y0 + 1.60, middle + 0.085, Y0 + 2.80)
+
+    # cut nodes up to their capacitors
+    stack(at(0.93), Y0 + 0.21)
+    stack(at(2.81), Y0 + 0.21)
+    return {
+        "out": out_x,
+        "inb": input_contacts[0],
+        "inbb": input_contacts[1],
+        "cuta": at(0.93),
+        "cutb": at(2.81),
+    }
+
+
+high_x = shifter_high(X_SHIFT_X, True)
+high_y = shifter_high(X_SHIFT_Y, False)
+
+# ------------------------------------------------------------------------------
 # Transfer devices N1, N2, N3
 # ------------------------------------------------------------------------------
 # One strip, so that a and b are the two shared junctions between the gates.
@@ -278,7 +310,17 @@ wy_gate = gate_contact(T + 1.07, 0.5, Y0 + 0.42, +1)
 rect(LI, wx_first[0] - 0.165, Y0 - 0.37, wx_second[0] + 0.165, Y0 - 0.20)
 rect(LI, T + 2.575, Y0 - 1.18, T + 2.745, Y0 + 0.20)
 
-# N1 drain, shared with the vss end of window X, up to the vss rail
+# wx from the X shifter output, below the strips
+mcon(high_x["out"], Y0 - 0.285, 0.29, 0.23)
+mcon(wx_first[0], Y0 - 0.285, 0.29, 0.23)
+wire(MET1, high_x["out"], Y0 - 0.285, wx_first[0], Y0 - 0.285, 0.23)
+
+# wy from the Y shifter output, above the strips
+mcon(wy_gate[0], Y0 + 0.705, 0.29, 0.23)
+mcon(high_y["out"], Y0 + 0.705, 0.29, 0.23)
+wire(MET1, wy_gate[0], Y0 + 0.705, high_y["out"], Y0 + 0.705, 0.23)
+
+# N1 drain up to the vss rail
 mcon(T + 0.15, Y0 + 0.21, 0.26, 0.32)
 via1(T + 0.15, Y0 + 0.21)
 wire(MET2, T + 0.15, Y0 + 0.21, T + 0.15, Y_VSS, 0.2)
@@ -287,90 +329,6 @@ via1(T + 0.15, Y_VSS)
 # flying nodes up to their capacitor straps
 stack(T + 0.93, Y0 + 0.21, "a")
 stack(T + 1.71, Y0 + 0.21, "b")
-
-# ------------------------------------------------------------------------------
-# Window nfets, isolated p-well
-# ------------------------------------------------------------------------------
-# Window X runs into the N1 end of the transfer strip and window Y out of its
-# N3 end, so the two share its vss and vneg junctions. All minimum 5 V
-# devices, as in the schematic. Each dummy gate has its node on both sides,
-# joined by li across it.
-# X: parkx | QPX gyb | parkx | NPX wy | vneg | NHX wy | wx | QWX gyb | wx
-#    | NEX parkx | NTX gxb | vss
-X_NFET = [(T - 4.39 + 0.78 * i, 0.5) for i in range(6)]
-mos("n", Y0, 0.42, T - 4.68, T, X_NFET, [T - 4.53, T - 3.75, T - 2.97, T - 2.19, T - 1.41])
-# Y: vneg | NHY wx | wy | QWY gxb | wy | NEY parky | NTY gyb | vss
-Y_NFET = [(T + 2.80 + 0.78 * i, 0.5) for i in range(4)]
-mos("n", Y0, 0.42, T + 2.81, T + 5.93, Y_NFET, [T + 3.44, T + 4.22, T + 5.78])
-# vneg | NPY wx | parky | QPY gxb | parky
-P_NFET = [(T + 6.75, 0.5), (T + 7.53, 0.5)]
-mos("n", Y0, 0.42, T + 6.46, T + 8.32, P_NFET, [T + 6.61, T + 7.39, T + 8.17])
-rect(NSDM, T + 5.93, Y0 - 0.125, T + 6.46, Y0 + 0.545)
-for left in (T - 4.53, T - 2.19, T + 3.44, T + 7.39):
-    rect(LI, left - 0.085, Y0 + 0.125, left + 0.865, Y0 + 0.295)
-
-qpx = (X_NFET[0][0] + 0.25, Y0)
-npx, nhx = (gate_contact(x0, l, Y0, -1, upright=True) for x0, l in X_NFET[1:3])
-qwx, nex, ntx = (gate_contact(x0, l, Y0 + 0.42, +1, upright=True) for x0, l in X_NFET[3:])
-nhy, qwy = (gate_contact(x0, l, Y0, -1, upright=True) for x0, l in Y_NFET[:2])
-ney, nty = (gate_contact(x0, l, Y0 + 0.42, +1, upright=True) for x0, l in Y_NFET[2:])
-npy, qpy = (gate_contact(x0, l, Y0, -1, upright=True) for x0, l in P_NFET)
-
-# vneg sources down to the well tap
-for x in (T - 2.97, T + 6.61):
-    rect(LI, x - 0.085, Y0 - 1.18, x + 0.085, Y0 + 0.20)
-
-# vss end of window Y up to the vss rail
-pin(T + 5.78, Y0 + 0.21)
-wire(MET2, T + 5.78, Y0 + 0.21, T + 5.78, Y_VSS, 0.2)
-via1(T + 5.78, Y_VSS)
-
-# ------------------------------------------------------------------------------
-# Window pfets, n-well ring at vdd
-# ------------------------------------------------------------------------------
-# X: vdd | PKX capb | keepx | PHX gy | parkx | PPX gxb | vdd | PWX gxb | wx
-# Y: vdd | PKY cap | keepy | PHY gx | parky | PPY gyb | vdd | PWY gyb | wy
-# The drains parkx, wx and wy stand over their nfet junctions.
-P_GATES = ((0.29, 0.5), (1.07, 0.5), (1.85, 0.5), (2.63, 0.5))
-pfet_gates = {}
-for side, left in (("x", T - 5.46), ("y", T + 0.17)):
-    gates = [(left + x0, length) for x0, length in P_GATES]
-    mos("p", Y0 + 1.40, 0.42, left, left + 3.42, gates,
-        [left + 0.15, left + 1.71, left + 2.49, left + 3.27])
-    pfet_gates[side] = [gate_contact(x0, length, Y0 + 1.82, +1, 0.33, upright=True)
-                        for x0, length in gates]
-    for x in (left + 0.15, left + 2.49):
-        rect(LI, x - 0.085, Y0 + 1.60, x + 0.085, Y0 + 2.80)
-
-# drains down to the nfet row
-for x, bottom in ((T - 3.75, Y0 + 0.045), (T - 2.19, Y0 - 0.45), (T + 3.44, Y0 + 0.045)):
-    rect(LI, x - 0.085, bottom, x + 0.085, Y0 + 1.775)
-
-# ------------------------------------------------------------------------------
-# Window and park nets
-# ------------------------------------------------------------------------------
-# wx to N1, N3, NHY and NPY, below the strips
-track(Y_WX, [(T - 2.19, Y0 - 0.285), (wx_first[0], Y0 - 0.285), nhy, npy])
-
-# wy to NPX and NHX, and from N2 over the strip to window Y
-mcon(*npx, 0.23, 0.29)
-mcon(*nhx, 0.23, 0.29)
-wire(MET1, npx[0], npx[1], nhx[0], nhx[1], 0.23)
-track(Y_WY, [npx, wy_gate])
-mcon(T + 3.44, Y0 + 0.705, 0.29, 0.23)
-wire(MET1, wy_gate[0], Y0 + 0.705, T + 3.44, Y0 + 0.705, 0.23)
-
-# park nodes to NEX, NEY and NPY
-track(Y_PARK, [(T - 3.75, Y0 + 1.61), nex])
-track(Y_PARK, [(T + 1.88, Y0 + 1.61), ney, (T + 7.39, Y0 + 0.21)])
-
-# gyb to QPX over the strip in poly, from the QWX gate
-rect(POLY, qpx[0] - 0.25, Y0 + 0.42, qpx[0] + 0.25, Y0 + 0.95)
-rect(POLY, qpx[0] - 0.25, Y0 + 0.80, qwx[0] + 0.25, Y0 + 0.95)
-rect(POLY, qwx[0] - 0.25, Y0 + 0.42, qwx[0] + 0.25, Y0 + 0.95)
-
-# gxb to QPY below the strips, from the QWY gate
-track(Y_GXB_LOW, [qwy, qpy])
 
 # ------------------------------------------------------------------------------
 # 1.8 V band: wells, rails and taps
@@ -394,48 +352,56 @@ label(MET1, "vss", 39.0, Y_VSS)
 wire(MET2, 40.5, Y_VDD, 40.5, Y0 - 1.085, 0.2)
 
 # ------------------------------------------------------------------------------
-# Phase inverters
+# Level shifters, 1.8 V inputs
 # ------------------------------------------------------------------------------
-# hvt pfets 1 um long and nfets 0.5 um, as in the schematic
-def inverter(centre, top, bottom):
-    left, right = centre - 0.64, centre + 0.64
-    mos("n", Y_LV_N, 0.42, left - 0.15, right + 0.15, [(centre - 0.25, 0.5)], [left, right])
-    mos("p", Y_LV_P, 0.42, left - 0.15, right + 0.15, [(centre - 0.5, 1.0)], [left, right])
-    rect(HVTP, left - 0.33, Y_LV_P - 0.18, right + 0.33, Y_LV_P + 0.60)
-    rect(POLY, centre - 0.25, Y_LV_N + 0.42, centre + 0.25, Y_LV_P)
-    gate = gate_contact(centre - 0.5, 1.0, Y_LV_P + 0.42, +1, 0.235)
+# The inverters share their gates between the rows. The hvt pfets are 1 um
+# long and the nfets 0.5 um, as in the schematic.
+def shifter_low(first_gate, mirrored, centre, port, high, top):
+    def at(x):
+        return snap(2 * centre - x if mirrored else x)
 
-    # sources to the rails, drains joined between the rows
-    rect(LI, left - 0.085, Y_VSS, left + 0.085, Y_LV_N + 0.20)
-    rect(LI, left - 0.085, Y_LV_P + 0.20, left + 0.085, Y_VDD)
-    rect(LI, right - 0.085, Y_LV_N + 0.045, right + 0.085, Y_LV_P + 0.375)
+    c1, c2 = first_gate, first_gate + 1.28
+    left, middle, right = c1 - 0.64, c1 + 0.64, c2 + 0.81
+    xs = sorted((at(left - 0.15), at(right + 0.15)))
+    contacts = [at(left), at(middle), at(right)]
+    mos("n", Y_LV_N, 0.42, xs[0], xs[1],
+        [(at(c) - 0.25, 0.5) for c in (c1, c2)], contacts)
+    mos("p", Y_LV_P, 0.42, xs[0], xs[1],
+        [(at(c) - 0.5, 1.0) for c in (c1, c2)], contacts)
+    rect(HVTP, xs[0] - 0.18, Y_LV_P - 0.18, xs[1] + 0.18, Y_LV_P + 0.60)
+    for c in (c1, c2):
+        rect(POLY, at(c) - 0.25, Y_LV_N + 0.42, at(c) + 0.25, Y_LV_P)
 
-    # input up to its track, output down to its track
-    pin(*gate)
-    wire(MET2, gate[0], gate[1], gate[0], top, 0.2)
-    via1(gate[0], top)
-    pin(right, Y_LV_N + 0.21)
-    wire(MET2, right, Y_LV_N + 0.21, right, bottom, 0.2)
-    via1(right, bottom)
-    return gate[0], right
+    # in on top of the pfet, inb between the rows
+    gate_in = gate_contact(at(c1) - 0.5, 1.0, Y_LV_P + 0.42, +1, 0.235)
+    gate_inb = gate_contact(at(c2) - 0.25, 0.5, Y_LV_N + 0.42, +1)
+    rect(LI, at(left) - 0.085, Y_LV_N + 0.045, at(left) + 0.085, Y_LV_P + 0.375)
+    rect(LI, min(at(left), gate_inb[0]) - 0.165, Y_LV_N + 0.62,
+         max(at(left), gate_inb[0]) + 0.165, Y_LV_N + 0.79)
+    rect(LI, at(right) - 0.085, Y_LV_N + 0.045, at(right) + 0.085, Y_LV_P + 0.375)
+
+    # sources to the rails
+    rect(LI, at(middle) - 0.085, Y_VSS, at(middle) + 0.085, Y_LV_N + 0.20)
+    rect(LI, at(middle) - 0.085, Y_LV_P + 0.20, at(middle) + 0.085, Y_VDD)
+
+    # port up, inb and inbb down to the thick-oxide gates
+    mcon(gate_in[0], gate_in[1], 0.26, 0.32)
+    via1(*gate_in)
+    wire(MET2, gate_in[0], gate_in[1], gate_in[0], top, 0.2)
+    label(MET2, port, gate_in[0], top)
+    for node, x in (("inb", at(left)), ("inbb", at(right))):
+        mcon(x, Y_LV_N + 0.21, 0.26, 0.32)
+        via1(x, Y_LV_N + 0.21)
+        target = high[node]
+        wire(MET2, x, Y_LV_N + 0.21, x, target[1], 0.2)
+        via1(x, target[1])
+        mcon(target[0], target[1], 0.29, 0.23)
+        wire(MET1, x, target[1], target[0], target[1], 0.23)
+    return gate_in
 
 
-cap_input, capb_output = inverter(T - 2.74, Y_CAP, Y_CAPB)
-gx_input, gxb_output = inverter(T + 3.19, Y_GX, Y_GXB)
-gy_input, gyb_output = inverter(T + 5.76, Y_GY, Y_GYB)
-label(MET2, "gx", gx_input, Y_GX)
-label(MET2, "gy", gy_input, Y_GY)
-
-# gxb, gyb and capb along the ring to the window gates
-px, py = pfet_gates["x"], pfet_gates["y"]
-for y, output, targets in (
-        (Y_GXB, gxb_output, (px[2], px[3], ntx, qwy)),
-        (Y_GYB, gyb_output, (py[2], py[3], qwx, nty)),
-        (Y_CAPB, capb_output, (px[0],))):
-    xs = [x for x, _ in targets] + [output]
-    wire(MET1, min(xs), y, max(xs), y, 0.23)
-    for x, y_gate in targets:
-        drop(x, y, y_gate)
+gx_port = shifter_low(33.72, True, 30.14, "gx", high_x, Y_GX)
+gy_port = shifter_low(33.72, False, 0.0, "gy", high_y, Y_GY)
 
 # ------------------------------------------------------------------------------
 # Plate drivers
@@ -513,18 +479,18 @@ p2w_gate = gate_contact(44.79, 0.5, Y_LV_N + 0.42, +1, overhang=0.05)
 p1w_gate = gate_contact(55.29, 0.5, Y_LV_N + 0.42, +1, overhang=0.05)
 p2g_gate = gate_contact(44.79, 0.5, Y_LV_P + 0.42, +1, 0.235)
 
-# gx and gy over the top, gx down to P2W and PHY
-wire(MET1, py[1][0], Y_GX, 44.20, Y_GX, 0.23)
-drop(py[1][0], Y_GX, py[1][1])
+# gx and gy over the top, gx down to P2W
+for port, y in ((gx_port, Y_GX), (gy_port, Y_GY)):
+    via1(port[0], y)
+wire(MET1, gx_port[0], Y_GX, 44.20, Y_GX, 0.23)
 via1(44.20, Y_GX)
 wire(MET2, 44.20, Y_GX, 44.20, p2w_gate[1], 0.2)
 via1(44.20, p2w_gate[1])
 mcon(*p2w_gate, 0.29, 0.23)
 wire(MET1, 44.20, p2w_gate[1], p2w_gate[0], p2w_gate[1], 0.23)
 
-# gy down to PHX, P1W and the gy inverter
-wire(MET1, px[1][0], Y_GY, 54.90, Y_GY, 0.23)
-drop(px[1][0], Y_GY, px[1][1])
+# gy down to P1W and to the inverter
+wire(MET1, gy_port[0], Y_GY, 54.90, Y_GY, 0.23)
 for x, y in ((54.90, p1w_gate[1]), inverter_gate):
     via1(x, Y_GY)
     wire(MET2, x, Y_GY, x, y, 0.2)
@@ -538,12 +504,6 @@ rect(LI, 38.845, Y_LV_N + 0.045, 39.015, p2g_gate[1] + 0.085)
 mcon(38.93, p2g_gate[1], 0.29, 0.23)
 mcon(*p2g_gate, 0.29, 0.23)
 wire(MET1, 38.93, p2g_gate[1], p2g_gate[0], p2g_gate[1], 0.23)
-
-# cap over the top to its inverter and to PKY
-wire(MET2, cap_gate[0], Y_TOP, cap_gate[0], Y_CAP, 0.2)
-via1(cap_gate[0], Y_CAP)
-wire(MET1, cap_input, Y_CAP, cap_gate[0], Y_CAP, 0.23)
-drop(py[0][0], Y_CAP, py[0][1])
 
 # p2 to the p1 stage, over the top beside the plate strap
 mcon(*p2_gate, 0.26, 0.32)
@@ -585,11 +545,19 @@ for x_plate, x_driver, y in ((23.90, 56.85, Y_FLY + 7.6), (36.50, 46.35, Y_FLY +
     wire(MET2, x_driver, Y_LV_P + 0.21, x_driver, y, 0.2)
 
 # ------------------------------------------------------------------------------
-# Reservoir tie to vneg
+# Cut-node capacitors of the shifters
 # ------------------------------------------------------------------------------
-# The reservoir's metal-4 top reaches up to a metal-3 plate under the p-well
-# tap rail.
-rect(MET3, 28.70, Y0 - 3.80, 31.30, Y0 - 1.50)
+# 2.5 um squares for 12.5 fF on one vneg plate below the p-well, kept 1.34 um
+# from the landings of the straps.
+rect(MET3, 22.16, Y0 - 4.09, 37.84, Y0 - 1.31)
+for x0 in (22.30, 25.64, 31.86, 35.20):
+    mim(x0, Y0 - 3.95, x0 + 2.5, Y0 - 1.45, 2)
+rect(MET4, 24.00, Y0 - 2.50, 25.005, Y0 - 1.45)
+rect(MET4, 24.705, Y0 - 2.50, 25.005, Y0 + 0.20)
+for x in (high_x["cuta"], high_y["cuta"], high_y["cutb"]):
+    rect(MET4, x - 0.15, Y0 - 1.60, x + 0.15, Y0 + 0.20)
+
+# plate tied to the p-well tap rail
 wire(MET1, 30.0, Y0 - 1.095, 30.0, Y0 - 1.75, 0.26)
 via1(30.0, Y0 - 1.75)
 via2(30.0, Y0 - 1.75)
@@ -597,7 +565,8 @@ via2(30.0, Y0 - 1.75)
 # ------------------------------------------------------------------------------
 # Reservoir
 # ------------------------------------------------------------------------------
-# Four 29.5 um squares for 7.0 pF on one vss plate.
+# Four 29.5 um squares for 7.0 pF on one vss plate; their shared metal-4 top
+# reaches up to the vneg plate of the cut-node capacitors.
 rect(MET3, 0.0, 0.0, 60.12, 60.12)
 for x0 in (0.14, 30.48):
     for y0 in (0.14, 30.48):
