@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 
 include mk/cosim.mk
 
-.PHONY: all main test pytest logic-reset tables layout signoff crossings clean
+.PHONY: all main test pytest logic-reset tables layout plots signoff crossings clean
 
 all: cosim layout
 
@@ -39,6 +39,13 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(PYTHON) $< $@
 
+# layout pictures for the documents, through the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plots: layout
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/switch_bank.gds doc/switch_bank_layout.png 900
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/charge_pump.gds doc/charge_pump_layout.png 600
+
 # ------------------------------------------------------------------------------
 # Sign-off and tables
 # ------------------------------------------------------------------------------
@@ -57,7 +64,7 @@ crossings:
 	{ echo "# crossings.txt  written by make crossings, do not edit"; \
 	  for corner in $(CROSSINGS); do \
 	    echo "## $$corner"; \
-	    $(SIGNOFF) sim crossings/mux8_crossings.toml oscillator pump detector bank \
+	    $(SIGNOFF) sim crossings/mux8_crossings.toml oscillator pump pump_current detector bank \
 	      --corner $$corner --out build/crossings/$$corner 2>&1 || echo "exit status $$?"; \
 	  done; } > doc/crossings.txt
 

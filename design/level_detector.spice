@@ -160,8 +160,13 @@ xnbelow    below    n3       vss      vss   sky130_fd_pr__nfet_01v8      w=0.42 
 * moves with vdd by 0.3 to 0.4 V/V. At ss and 1.98 V it rose to 0.79 V, and
 * at ff and 1.62 V it fell to 0.61 V, with the release at 0.60 V.
 *
-* guard_n starts low, so below is asserted during the supply ramp and is
-* released about 20 us after a 100 us ramp at ss.
+* A MIM capacitor to vdd carries guard_n up with the supply, because the
+* long pfet stack charges its own nodes on picoamps at ss. Left to the stack,
+* guard_n started low, held below and the ring bias through the ramp, and the
+* first pump clock came 227 us after a 1 us ramp and 270 us after a 1 ms
+* ramp at ss (startup bench). 24.5 fF carry 40 pA on a 1 ms ramp at ss,
+* against about 9 pA through the pair at vref = 0.5 V.
+XGC        guard_n  vdd      sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5
 
 * ten at the 20 um bin end give 1.1 nA at the trip at tt in a ramp run
 xgp0       gp1      vref     vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -127,6 +127,12 @@ XSW4 nbias trim2 leg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 
 * bias diodes, same size as the legs
 XNDIO nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* nbias carries about 0.4 pF of starved gates, which the legs alone charged
+* in 180 us after a 1 us supply ramp at ss (startup bench). The supply edge
+* now lifts it through 155 fF to about its working level, and the diode
+* drains any excess within microseconds.
+XKICK nbias vdd sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XNCPY pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDIO pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

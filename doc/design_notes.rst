@@ -86,12 +86,13 @@ periods.
 1.10 Slow start after a fast supply ramp
 ----------------------------------------
 
-With a 1 us supply ramp the first full-swing plate edge comes 90 us after the supply reaches 90 %, and
-with a 1 ms ramp 2.4 us after (startup bench, tt). The ring runs from ibias, which the detector's bias
-branch sets through ten lvt devices of L = 20 um in series. Their internal nodes must charge on that
-branch's own nanoamps before ibias reaches its value, and during a slow ramp this happens before the
-supply is up. The first cut showed the same ratio (183 us and 31 us) for the same reason, with a
-longer four-device stack. Both figures are inside the 200 us limit.
+With a 1 us supply ramp the first full-swing plate edge came 187 us after the supply reached 90 % at
+ss, and 203 us once the plate drivers were gated, against 3.3 us with a 1 ms ramp (startup bench).
+The first cut showed the same ratio (183 us and 31 us at tt). The bias came up within 20 us, but
+nbias, which carries about 0.4 pF of starved gates, rose at 2.3 mV/us on the nanoamp of the trim
+legs and reached its working level only after 180 us. A 155 fF capacitor from vdd now lifts nbias
+with the supply edge, and the first plate edge comes 30.6 us after a 1 us ramp and 3.6 us after a
+1 ms ramp at ss, and 14.5 and 1.0 us at tt.
 
 2. Switch bank
 ==============
@@ -129,8 +130,8 @@ L = 20 um in series.
 The first detector of the second cut drove a compare node of 4.4 to 7.6 fF over 0.8 to 1.4 V on about
 0.3 nA of overdrive, and took 39 us at tt against 17 us. The sense current now enters a pfet diode and
 is mirrored five times (six with the hysteresis unit) against three mirrored reference units, into a
-compare node that an nfet follower clamps at vdd less one VGS. The compare current is about three times
-the trip current while VNEG still carries one sense current. Wiring the reference stacks straight to
+compare node. The compare current is about three times the trip current while VNEG still carries one
+sense current. Wiring the reference stacks straight to
 the compare node doubled the fall delay with their internal capacitance, and a fourth unit of compare
 current added gate load and made it slower.
 
@@ -149,6 +150,46 @@ inverter.
 A triangle at 1 V/ms showed 74 mV of hysteresis, mostly lag in the compare node, and holds 2 mV inside
 the triangle's trips flipped the output. The triangle now moves at 25 mV/ms near the trips, and the
 holds sit 5 mV inside them.
+
+3.5 Follower drain swing
+------------------------
+
+With the compare node held at vdd less one VGS by an nfet follower, the follower's drain drifted up to
+1.18 V at ss between trips and had to come down about 0.44 V before compare moved, about 10 us of the
+25 us delay at ss. A 5 V diode of L = 0.5 um now clamps compare 50 to 70 mV above the first stage's
+threshold. Its current is capped at one reference current by two mirror units, paid for by halving the
+reference feed, and the first stage reads compare through an nfet_01v8_lvt of L = 0.25 um. The delay
+for a 10 mV overdrive is now 8.2 us at tt, 17.1 us at ss and 5.2 us at ff (detector bench), against
+9.3, 16.9 and 5.7 us for one and a half code-7 periods. The three attempts recorded for ss:
+
+1. A faster second stage alone gave 19.1 us at ss.
+2. An uncapped 5 V diode clamp gave 18.8 us at ss, drew 2.1 nA more at tt and cut the hysteresis to
+   9.9 mV at ss.
+3. A capped clamp with an lvt first stage gave 16.7 us at ss but drew 0.3 to 0.8 nA more at every
+   corner, and with a weaker cap 17.9 us. The build kept is the capped clamp with half the feed.
+
+A cascode used as a clamp bounded its source and not the compare node, and an lvt diode clamp put
+10 fF on compare. The sense stack alone lags about 9 us at ss, which sets the floor.
+
+3.6 Reference guard against the supply
+--------------------------------------
+
+The guard compares a stack of ten 5 V pfets of L = 20 um from vdd against two 5 V nfets, all gated
+by vref. It asserts at 0.709, 0.653 and 0.718 V and lets go at 0.694, 0.635 and 0.700 V at tt, ss and
+ff (detector bench). A 5 V nfet against the lvt reference stack spread 220 mV over the corners,
+because the two device types track poorly with temperature. The pfet current depends on vdd less
+vref, so the trip moves by 0.3 to 0.4 V per volt of supply: at ss with 1.98 V it asserts only at
+0.79 V, and at ff with 1.62 V it lets go at 0.60 V. At power-up guard_n starts low, so below is held
+during the supply ramp, until 119 us at ss and 87 us at ff with a 100 us ramp.
+
+3.7 Spread of the trip over mismatch
+------------------------------------
+
+Eight fixed-seed samples at tt gave falling trips from -0.484 to -0.603 V and hysteresis from 7.9 to
+33.6 mV (detector bench, schematic), with 3.5 nA of sense current in the sample at -0.603 V. The trip
+stays inside the pump output range, but the spread is larger than the matched stacks alone would
+give. The small 5 V mirror units and the lvt first stage are the likely cause; no run has separated
+them yet.
 
 4. Charge pump
 ==============
@@ -179,10 +220,24 @@ pair from 25 to 16 fC. A plain cross-coupled shifter, whose pull-ups overpower t
 4.4 Gate windows that do not fall to vss first
 ----------------------------------------------
 
-Each window still falls from vdd to VNEG through its shifter, and the two windows take 38 to 64 fC a
-cycle from VNEG at -0.5 V (pump bench), about 40 % of the 95 fC that the plates move at tt. No
-two-step fall without a static path or an off device at VGS = \|VNEG\| was found. The pump bench prints
-the window charge, and the net current already counts it.
+Each window falls from vdd to VNEG through its cross-coupled shifter, and the two take 33 to 56 fC a
+cycle from VNEG at -0.5 V (schematic, device currents), about 40 % of what the plates move. The net
+current of the pump bench already counts that charge. Three window shifters that fall to vss first
+were built and dropped:
+
+1. The latch of the old shifter, fed from gx or cap, took 32 fC, because its logic-gated cut device
+   conducts at VGS = \|VNEG\| (3 nA at tt, 32 nA at ff for one minimum 5 V nfet).
+2. Park nodes from pfet stacks with a gyb cut in the vss path took 23 fC, but the node between the
+   cut and the park device was left isolated and dipped 457 mV below VNEG at VNEG = 0 V.
+3. A park node that swings from VNEG to vdd enables each window's path to vss, the other window
+   takes it on to VNEG, and dummy nfets cancel the dip that the falling window couples into the held
+   nodes. It took 22 to 36 fC a cycle, and the extracted pump gave 5.95 nA at tt and 5.10 nA at ff
+   against 4.56 and 3.25 nA. In the whole circuit at ff, though, the ring's phases sat near 0.7 V for
+   about 30 us while the bias came up after the supply ramp, the park keeper's pfets and the
+   p-well nfets that hold the parked window at VNEG were on together, and VNEG rose to +0.54 V with
+   a at vss (regulation bench, 535 mV of forward bias).
+
+The pump keeps the cross-coupled shifters.
 
 4.5 Leaky short devices
 -----------------------
@@ -197,8 +252,8 @@ ss. The hvt pfets of the shifters are 1 um long and the current limiters are 5 V
 At power-up the ring's phases sit at intermediate levels for about 20 us while the detector's bias
 stacks charge, and the first cap edge of the running ring came with both windows closed. p2 then fell
 with b floating, and b went 0.58 to 0.61 V below the p-well (regulation bench, tt, about 122 us after
-the start of the supply ramp). Three attempts to hold each plate edge to its own window failed, so the
-pump_forward_bias row stays open:
+the start of the supply ramp). Three latches that were to hold each plate edge to its own window
+failed first:
 
 1. A kit latch (sky130_fd_sc_hd__dlxtp_1 behind an or2) open in either window passed the held rising
    edge inside gy, where a and b are joined, and at a 5 ns step it held its output at 1.44 V with
@@ -210,9 +265,28 @@ pump_forward_bias row stays open:
    with 0.84 um pfets in that path the pump bench passed at every corner but the whole-circuit run
    still flipped the latch (131 events over 3 ms at tt).
 
-The pump is back to the plate drivers reading cap directly, with a single event at power-up. The next
-step is in the ring: hold the phase outputs low until the bias has settled, so that the first cap edge
-follows a window.
+Each plate stage now passes its edge through a series switch that only the matching window opens: p2
+rises only inside gy and falls only inside gx, and p1 falls only inside gy, while its rise, which
+cannot forward-bias a, stays free. The switches hold no state, so a plate moves only while its flying
+node is held, whatever state the ring powers up in. The regulation bench, from supply rise through
+regulation with both drawn blocks extracted, reads 182 mV at tt, 157 mV at ss and 190 mV at ff. The
+worst event at tt is a lift of the p-well by 0.1 V during the supply ramp, with a held at vss.
+
+4.7 Window switches next to the plate
+-------------------------------------
+
+Placed next to the plate, a window switch coupled its own gate edge into the plate as the window
+closed. p1 went 0.33 V below vss at the fall of gy, and a followed it to 0.31 V below VNEG (pump
+bench, ss, -0.7 V). On the rail side the edge reaches only the small node between the switch and the
+stage's input device. A plate that a closed window leaves floating forms, with its flying node, a
+pair whose only capacitance to ground is the plate's bottom plate and wiring, so charge that a driven
+plate would absorb moves the pair. On the schematic, which has no bottom-plate load once the layout
+carries it, the regulation bench read 338 mV at tt and 332 mV at ss. With the 13 to 14 fF of plate
+wiring that the extracted pump carries it reads 182 and 157 mV.
+
+In a stop of 2 ms a floating p2 rose by under 0.11 V (stop runs at tt, ss and ff). The pump benches
+start with p2 at 0 V, as the last gx window leaves it, because the operating point would set it on
+gmin alone and then read a first-cycle dip of up to 0.24 V.
 
 5. Cut-off drivers
 ==================
@@ -227,3 +301,51 @@ to 125 fC at ff and 64 fC at tt. Longer pfets add gate charge and gave more (164
 shorter nfet stack changed nothing. At the rated 10 kHz the changes load VNEG with 0.64 nA at tt and
 1.25 nA at ff.
 
+6. Layout
+=========
+
+6.1 Switch bank
+---------------
+
+The side strips of the n-well ring first overlapped the corner contacts of the top and bottom strips
+(licon.1, licon.3), and li over the switch's source and drain ended flush with the last contact
+(li.5). The drive net of each channel first carried 5.1 fF, mostly the poly gate bars of both stacks
+and their extensions over the wells. With the bars on the gate end caps it carries 4.1 fF. The
+extracted bank then reads 82 fC a change at tt and 86 fC at ff (bank bench), against 55 fC on the
+schematic without wire loads. The drawn p-well is 224 um2 with 172 um of perimeter, against the 480 um2
+estimated before.
+
+6.2 Charge pump
+---------------
+
+The 1.8 V n-well first sat 3.0 um from the deep n-well, against 4.5 um (nwell.7). Poly contacts beside
+p diffusion need 0.235 um (licon.9 with psdm.5a), the overlapping n-tap strips doubled contacts at the
+corners, and two rail contacts sat off their li (ct.4). In the mirrored window shifter the inputs were
+first picked by drawn position, which swapped inb and inbb and shorted them in LVS. The p-well tap's
+li first merged with the vneg sources, so a tap tied to vss could not be drawn for the planted fault.
+It now reaches vneg through the metal-1 rail only. With the window switches, a gx track 0.47 um above
+the p1 strap coupled 1.5 fF into p1 and cut p1 to vss from 4.0 to 2.9 fF; vss shield lines between
+the straps and the window tracks bring the coupling to 0.4 fF and p1 to vss to 5.3 fF. The drawn
+p-well is 33.7 um2 with 32 um of perimeter.
+
+6.3 Reservoir placement
+-----------------------
+
+The reservoir was to sit over the switch bank on metal 3 and metal 4. The bank uses both layers above
+its lower 13 um for the vneg plate, the cut-node capacitors and their tops, which leaves room for about
+2 pF against 7 pF. The reservoir fills the bottom of the pump cell instead, with its vss bottom plate
+over nothing that switches.
+
+7. Simulation
+=============
+
+7.1 Steps across the ring's edges
+---------------------------------
+
+With the step limit that tran 1u implies, the whole-circuit runs took about 15 Newton iterations a
+time point and rejected about 30 % of their steps while the ring ran. The ring alone took 2 to 4 at
+a limit of 20 to 100 ns. A limit of 100 ns cut a 0.3 ms window of the regulation deck from about 58 s
+to 34 s at tt; 50 ns was no faster and 200 ns slower. The trapezoidal rule was a further quarter
+faster, and Gear stays, because the trapezoidal rule rang on logic edges. The switch bank accounts for
+about a third of the time of each iteration, and the 3 ms regulation run with both drawn blocks
+extracted took 3.8 minutes at tt.

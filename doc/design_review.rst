@@ -83,9 +83,10 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
        three devices. The first cut moved about 1 nA at 50 kHz and put a 451 mV below the p-well.
      - blocker
      - Four phases: windows gx and gy through cross-coupled level shifters from VNEG to vdd, plate edges
-       inside the window of the switch that holds the node, p2 rising before p1 falls inside gy.
-     - pump bench at VNEG = 0, -0.5 and -0.7 V (4.75 nA at 50 kHz and -0.5 V at tt); pump_forward_bias,
-       pump_output and regulation rows at every corner.
+       inside the window of the switch that holds the node, p2 rising before p1 falls inside gy. Each
+       plate edge passes a series switch that only its own window opens.
+     - pump bench at VNEG = 0, -0.5 and -0.7 V; pump_current row of the drawn pump (4.56 nA at tt,
+       extracted); pump_forward_bias, pump_output and regulation rows at every corner.
    * - R12
      - Windows that rest at 0 V leave N2 conducting once VNEG passes about -0.6 V.
      - major
@@ -107,8 +108,8 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
    * - R15
      - A strong pump with a slow detector overshoots by about 190 mV.
      - major
-     - 85 fF plates on 7 pF, a detector delay of 14 us at tt.
-     - regulation_ripple row at every corner; detector bench prints delay_us.
+     - 85 fF plates on 7 pF, a detector delay of 8.2 us at tt (detector bench).
+     - regulation_ripple row at every corner; detector_delay rows at tt, ss and ff.
    * - R16
      - calibration_time read 4.91 ms at ss and ff from searches that had failed.
      - major
@@ -118,8 +119,9 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
    * - R17
      - startup read 183 us at tt with a 1 us ramp, against 31 us with a 1 ms ramp.
      - minor
-     - See the design notes for the cause found on the second cut.
-     - startup row at both ramps.
+     - nbias, loaded by 0.4 pF of starved gates, charged on the nanoamp of the trim legs; a 155 fF
+       capacitor from vdd now lifts it with the supply edge (design notes).
+     - startup row at both ramps: 30.6 and 3.6 us at ss, 14.5 and 1.0 us at tt (schematic ring).
    * - R18
      - A late or repeated reset finds the loop regulating, and a search that waits for "above" times out on
        a healthy chip.
@@ -145,7 +147,8 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - major
      - A row of the project's own, read from supply rise.
      - pump_forward_bias row at every corner (regulation bench from supply rise, every p-well node of the
-       pump and its shifters); pump bench from VNEG = 0.
+       pump and its shifters; 182, 157 and 190 mV at tt, ss and ff, extracted); pump bench from
+       VNEG = 0.
    * - R22
      - At ss, 0 C the reservoir's charge can carry a too-weak code through all three checks.
      - major
@@ -178,8 +181,10 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
    * - R26
      - The ripple at code 7 with the detector delay comes to about 99 to 121 mV at ff.
      - major
-     - Detector delay of 14 us at tt, 25 us at ss and 7.2 us at ff for a 10 mV overdrive.
-     - regulation_ripple row at every corner.
+     - Detector delay of 8.2 us at tt, 17.1 us at ss and 5.2 us at ff for a 10 mV overdrive, against
+       one and a half code-7 periods (9.3, 16.9 and 5.7 us). ss stays 0.24 us over, with three recorded
+       attempts (signoff/pending).
+     - regulation_ripple row at every corner; detector_delay rows.
    * - R27
      - vref at 0.70 V drives VNEG to -0.73 V.
      - minor
@@ -196,8 +201,10 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
    * - R29
      - A floating vref that settles high gives a trip out of the pump's reach.
      - major
-     - Not yet fixed in the detector: no guard for vref above its range is built.
-     - floating_reference rows at ss and ff from vdd/2 and from vdd.
+     - A guard in the detector holds below and cuts the ring bias once vref passes 0.65 to 0.72 V over
+       the corners, so the search ends in cal_fail with VNEG near 0 V.
+     - floating_reference rows at ss and ff from vdd/2 and from vdd; guard_assert and guard_release
+       rows.
    * - R30
      - The selected driver's nfet stack sat at VGS = \|VNEG\| and drew 6.6 nA at -0.7 V at ff.
      - major

@@ -42,8 +42,8 @@ rtl/ and runs in ngspice's d_cosim behind the kit buffers.
 |---|---|---|
 | mux_switch | design/mux_switch.spice | nfet_01v8, W = 4.5 um, L = 0.15 um |
 | cutoff_driver | design/cutoff_driver.spice | level shifter, 3 pfet_g5v0d10v5 over 3 nfet_g5v0d10v5 in the VNEG p-well |
-| switch_bank | design/switch_bank.spice | 8 drivers and 8 switches, com and VNEG buses |
-| charge_pump | design/charge_pump.spice | 3 nfet_g5v0d10v5 in the VNEG p-well, 3 cap_mim_m3_1, 2 window shifters, 2 plate drivers |
+| switch_bank | design/switch_bank.spice | 8 drivers and 8 switches, com and VNEG buses; drawn in layout/switch_bank.py |
+| charge_pump | design/charge_pump.spice | 3 nfet_g5v0d10v5 in the VNEG p-well, 3 cap_mim_m3_1, 2 window shifters, 2 gated plate drivers; drawn in layout/charge_pump.py |
 | level_shifter | design/level_shifter.spice | cross-coupled 5 V shifter, 0/vdd logic to VNEG/vdd |
 | ring_osc | design/ring_osc.spice | starved 1.8 V ring, trim legs, phase generator, enable flop |
 | level_detector | design/level_detector.spice | ten-device nfet_01v8_lvt stacks near threshold, 5 V cascodes and mirrors |
