@@ -13,7 +13,7 @@ all: cosim layout
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at tt, printing its figures
 # ------------------------------------------------------------------------------
-main: cosim
+main: cosim layout
 	$(SIGNOFF) sim signoff/mux8.toml system walk --corner tt
 
 # ------------------------------------------------------------------------------

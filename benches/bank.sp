@@ -34,10 +34,12 @@ xdpw vneg vdd pwell_diode area=224 perim=172
 save i(vneg) i(vdd) v(xdut.gate0) v(xdut.gate1)
 
 * held, one channel on
-tran 1u 1.6m
+* steps of at most 5 ns, because the change charge read several fC apart
+* between step limits of 1 us, 20 ns and 5 ns
+tran 1u 1.6m 0 5n
 meas tran load_050_a avg i(vneg) from=0.5m to=0.95m
 let vneg_load_na_050 = load_050_a * 1e9
-* four changes between 1.0 and 1.4 ms, less the held load
+* five changes between 1.0 and 1.45 ms, less the held load
 meas tran change_a avg i(vneg) from=0.95m to=1.45m
 let change_fc = (change_a - load_050_a) * 0.5m / 5 * 1e15
 meas tran gate0_low min v(xdut.gate0) from=1.01m to=1.09m

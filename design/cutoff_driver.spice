@@ -1,29 +1,55 @@
 * ==============================================================================
 * cutoff_driver.spice  triple-stacked gate driver, vdd or VNEG
 * ==============================================================================
-.include level_shifter.spice
 
+* ------------------------------------------------------------------------------
+* Level shifter with its logic output
+* ------------------------------------------------------------------------------
+* The same devices as level_shifter, with inbb brought out for the pfet stack.
+.subckt cutoff_shifter in out inbb vneg vdd vss
+
+* input inverters
+* The hvt pfet is 1 um long, because its 0.5 um bin leaks 70 nA at ss, 0 C.
+XPI inb in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNI inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT inbb inb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT inbb inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pull-ups, minimum devices
+XPA out inb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB outb inbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cut devices and cross-coupled pair, minimum devices
+XNSA out inb cuta vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSB outb inbb cutb vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA cuta outb vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB cutb out vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cut-node capacitors, 12.5 fF as in level_shifter
+XKA cuta vneg sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XKB cutb vneg sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+.ends cutoff_shifter
+
+* ------------------------------------------------------------------------------
+* Driver
+* ------------------------------------------------------------------------------
 .subckt cutoff_driver in out vneg vdd vss
+XLS in drive inbb vneg vdd vss cutoff_shifter
 
-* ------------------------------------------------------------------------------
-* Input level shifter
-* ------------------------------------------------------------------------------
-* Both stacks take their gates from VNEG to vdd, so the selected driver's nfet
-* stack sits at VGS = 0 rather than at |VNEG| with its gates at vss.
-XLS in drive vneg vdd vss level_shifter
-
-* ------------------------------------------------------------------------------
-* Stacks
-* ------------------------------------------------------------------------------
-* pfet stack, weaker than the nfet stack for break-before-make. Two microns
-* of length cut the crossbar charge of each change to about a half (bank bench).
 * Junctions are the drawn ones. The nodes between stacked gates carry no
 * contact, and each of their two devices takes half of the shared diffusion.
-XP1 p1  drive vdd vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-XP2 p2  drive p1  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-XP3 out drive p2  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
+
+* pfet stack, gated from the logic side
+* Its gates swing 0 to vdd, so they take no charge from VNEG when a channel
+* changes. At 1 um the switch gate still rises a little sooner than it did
+* behind the 2 um stack gated from VNEG, at every corner.
+XP1 p1  inbb vdd vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
+XP2 p2  inbb p1  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
+XP3 out inbb p2  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
 
 * nfet stack in the isolated p-well at vneg, off at VGS = 0 behind the shifter
+* 0.5 um takes about 4 fC less from VNEG at each change, but the selected
+* stack then leaks about 7 pA more at ff, 70 C.
 XN3 out drive n2   vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
 XN2 n2  drive n1   vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
 XN1 n1  drive vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.0525 as=0.1218 pd=0.67 ps=1.42

@@ -44,7 +44,7 @@ Y_OPEN_TOP = 9.3
 Y_ROW_P1 = 9.65              # PA and PB
 Y_IN_CONTACT = 10.47         # inb and inbb gate contacts
 Y_ROW_P2 = 11.07             # pfet stack
-Y_BAR = 11.705               # pfet stack gate contact, beside the diffusion
+Y_BAR = 11.82                # pfet stack gate contact, on the inbb track
 Y_TOP_TAP = 12.25            # top n-tap row of the ring
 Y_HV_TOP = 13.1
 Y_ISLAND = 13.6              # cut-node met3 islands, 1.2 from the plate
@@ -64,7 +64,6 @@ X_CUTA = 1.9
 X_VNEG = 2.435
 X_CUTB = 2.97
 X_INBB = 3.62
-X_VNEG_STACK = 9.53
 X_GATE = 8.135               # met1, down to the switch gate contact
 
 GRID = 0.005
@@ -279,10 +278,10 @@ def channel(d, x, k):
     d.poly_contact(x_stack_bar, y_stack_bar)
     d.box("nsdm", at(0.6) - 0.4, Y_ROW_N - 0.125, stack_x + 4.08 + 0.4, Y_ROW_N + DEVICE_W + 0.125)
 
-    # drive li wire: NB gate, stack gates, up the drive column
+    # drive li wire: NB gate, stack gates, up to the PA drain
     d.box("li", x_drive - 0.085, Y_DRIVE_WIRE - 0.085, x_stack_bar + 0.085, Y_DRIVE_WIRE + 0.085)
     d.box("li", x_stack_bar - 0.085, Y_DRIVE_WIRE - 0.085, x_stack_bar + 0.085, y_stack_bar)
-    d.box("li", x_drive - 0.085, Y_DRIVE_WIRE - 0.085, x_drive + 0.085, Y_BAR + 0.165)
+    d.box("li", x_drive - 0.085, Y_DRIVE_WIRE - 0.085, x_drive + 0.085, Y_ROW_P1 + DEVICE_W / 2)
 
     # stack output to the gate wire, stack vneg to the tap row and the plate
     d.mcon(x_stack_gate, y_n_c)
@@ -322,17 +321,20 @@ def channel(d, x, k):
     x_p1_vdd = at(2.4)
     d.box("li", x_p1_vdd - 0.085, Y_ROW_P1 + DEVICE_W / 2, x_p1_vdd + 0.085, Y_TOP_TAP + 0.15)
 
-    # pfet stack, vdd | P1 | p1 | P2 | p2 | P3 | gate, bar above
+    # pfet stack, vdd | P1 | p1 | P2 | p2 | P3 | gate, bar above on the inbb track
     pgates, pcontacts = d.strip(at(1.2), Y_ROW_P2, [
-        ("sd", SD_END, "centre"), ("gate", 2.0), ("sd", SD_SHARED, None), ("gate", 2.0),
-        ("sd", SD_SHARED, None), ("gate", 2.0), ("sd", SD_END, "centre")],
+        ("sd", SD_END, "centre"), ("gate", 1.0), ("sd", SD_SHARED, None), ("gate", 1.0),
+        ("sd", SD_SHARED, None), ("gate", 1.0), ("sd", SD_END, "centre")],
         above={0: 0.3, 1: 0.3, 2: 0.3})
     x_p2_vdd, x_p2_gate = pcontacts
-    d.box("poly", x_drive, Y_ROW_P2 + DEVICE_W + 0.13, pgates[2] + 1.0, Y_ROW_P2 + DEVICE_W + 0.3)
-    d.poly_contact(x_drive, Y_BAR)
-    d.box("li", x_p2_vdd - 0.085, Y_ROW_P2 + DEVICE_W / 2, x_p2_vdd + 0.085, Y_TOP_TAP + 0.15)
-    d.mcon(x_p2_gate, Y_ROW_P2 + DEVICE_W / 2)
-    d.box("psdm", at(0.6) - 0.125, Y_ROW_P1 - 0.125, at(1.2) + 7.08 + 0.125, Y_ROW_P2 + DEVICE_W + 0.125)
+    y_p2_c = Y_ROW_P2 + DEVICE_W / 2
+    d.box("poly", pgates[0] - 0.5, Y_ROW_P2 + DEVICE_W + 0.13, pgates[2] + 0.5, Y_ROW_P2 + DEVICE_W + 0.3)
+    d.poly_contact(at(X_INBB), Y_BAR)
+    d.li_to_met2(at(X_INBB), Y_BAR)
+    d.box("li", x_p2_vdd - 0.085, y_p2_c, x_p2_vdd + 0.085, Y_TOP_TAP + 0.15)
+    d.mcon(x_p2_gate, y_p2_c)
+    d.box("met1", x_p2_gate - 0.145, y_p2_c - 0.145, at(X_GATE) + 0.135, y_p2_c + 0.145)
+    d.box("psdm", at(0.6) - 0.125, Y_ROW_P1 - 0.125, at(1.2) + 4.08 + 0.125, Y_ROW_P2 + DEVICE_W + 0.125)
 
     # inb and inbb tracks up to the input inverters
     d.box("met2", at(X_INB) - 0.13, Y_IN_CONTACT, at(X_INB) + 0.13, Y_LV_MID)
