@@ -48,8 +48,10 @@ xbias7     bias7    vref     bias8    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42
 xbias8     bias8    vref     bias9    vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias9     bias9    vref     vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ten 20 um devices in a row, about 215 x 5 um
-XDPW       vneg     vdd      pwell_diode  area=1100 perim=440
+* ten 20 um devices in a row, about 215 x 5 um. The well holds nfets only,
+* so its deep n-well is tied to vss. Tied to vdd, its junction was the
+* largest path by which the supply ramp lifted VNEG, to +0.15 V at ss.
+XDPW       vneg     vss      pwell_diode  area=1100 perim=440
 
 * ------------------------------------------------------------------------------
 * Cascodes
