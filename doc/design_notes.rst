@@ -175,12 +175,15 @@ A cascode used as a clamp bounded its source and not the compare node, and an lv
 --------------------------------------
 
 The guard compares a stack of ten 5 V pfets of L = 20 um from vdd against two 5 V nfets, all gated
-by vref. It asserts at 0.709, 0.653 and 0.718 V and lets go at 0.694, 0.635 and 0.700 V at tt, ss and
+by vref. It asserted at 0.709, 0.653 and 0.718 V and let go at 0.694, 0.635 and 0.700 V at tt, ss and
 ff (detector bench). A 5 V nfet against the lvt reference stack spread 220 mV over the corners,
 because the two device types track poorly with temperature. The pfet current depends on vdd less
 vref, so the trip moves by 0.3 to 0.4 V per volt of supply: at ss with 1.98 V it asserts only at
-0.79 V, and at ff with 1.62 V it lets go at 0.60 V. At power-up guard_n starts low, so below is held
-during the supply ramp, until 119 us at ss and 87 us at ff with a 100 us ramp.
+0.79 V, and at ff with 1.62 V it lets go at 0.60 V. Left to the pfet stack, which charges its own
+nodes on picoamps at ss, guard_n started low and held below and the ring bias through the supply
+ramp, and the first pump clock came 227 us after a 1 us ramp and 270 us after a 1 ms ramp at ss
+(startup bench). A 24.5 fF capacitor to vdd now carries guard_n up with the supply, and the guard
+trips moved by under 8 mV (0.660 and 0.628 V at ss).
 
 3.7 Spread of the trip over mismatch
 ------------------------------------
@@ -190,6 +193,15 @@ Eight fixed-seed samples at tt gave falling trips from -0.484 to -0.603 V and hy
 stays inside the pump output range, but the spread is larger than the matched stacks alone would
 give. The small 5 V mirror units and the lvt first stage are the likely cause; no run has separated
 them yet.
+
+3.8 Supply ramp coupled into VNEG
+---------------------------------
+
+During the supply ramp VNEG rose with vdd to +0.15 V at ss, about 9 % of the supply, through the
+p-well junctions, and once the ring started within microseconds of the ramp, the first cycles took a
+0.10 V below vss while the p-well stood at +0.15 V: 250.1 mV of forward bias (regulation bench). The
+detector's sense well holds nfets only, so its deep n-well, the largest of the three junctions, is
+now tied to vss, and the same run reads 190.7 mV.
 
 4. Charge pump
 ==============
@@ -298,8 +310,17 @@ With the level shifter in front of each cut-off driver, one channel change took 
 (bank bench), against 35 fC in the load budget. Nearly all of it flowed within 200 ns of the change,
 while the shifter output passed the window where both stacks conduct. Pfet channels of 2 um bring it
 to 125 fC at ff and 64 fC at tt. Longer pfets add gate charge and gave more (164 fC at 8 um), and a
-shorter nfet stack changed nothing. At the rated 10 kHz the changes load VNEG with 0.64 nA at tt and
-1.25 nA at ff.
+shorter nfet stack changed nothing.
+
+The pfet stack now takes its gates from the shifter's logic node inbb (0 to vdd) rather than from the
+shifted output, which takes the pfet gate charge off VNEG, and is 1 um long so that the switch gate
+rises no slower. On the extracted bank a change takes 61.8 fC at tt and 79.6 fC at ff (bank bench,
+5 ns steps; with 1 us steps the same netlist read 66 and 61 fC, so the bench holds its steps). A
+0.5 um nfet stack saved 4 fC more but leaked 7 pA more at ff. A discharge to vss first through the
+shifter's second output gave nothing, because that output collapses by charge sharing with its cut
+capacitor as soon as the cut device opens. A staged driver, whose shifter input is delayed by three
+inverters with a 4 um nfet, took about 25 to 30 fC on the schematic but does not fit the 10.4 um
+channel pitch. At the rated 10 kHz the changes load VNEG with 0.6 nA at tt and 0.8 nA at ff.
 
 6. Layout
 =========
