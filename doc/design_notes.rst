@@ -370,3 +370,12 @@ to 34 s at tt; 50 ns was no faster and 200 ns slower. The trapezoidal rule was a
 faster, and Gear stays, because the trapezoidal rule rang on logic edges. The switch bank accounts for
 about a third of the time of each iteration, and the 3 ms regulation run with both drawn blocks
 extracted took 3.8 minutes at tt.
+
+7.2 Leakage against gmin
+------------------------
+
+ngspice puts gmin across every junction, and at 1e-12 S it would exceed the real leakage, so the
+leakage bench sets gmin = 1e-15. Two runs of the leakage bench at tt and 70 C with both drawn blocks
+extracted, one at 1e-15 and one at 1e-16, gave 4.714 and 4.707 pA of summed leakage, and a reduction of
+21.57 and 21.60. The figure moves by 0.15 %, so 1e-15 is far enough below the junctions.
+
