@@ -98,13 +98,13 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - major
      - Every stage that reads a slow node is current-limited or snaps: a limited 5 V first stage and 5 V
        inverters in the detector, starved tap readers and split-gate phase drivers in the ring.
-     - supply_current row (34.6 nA at tt, 22.1 nA with the ring stopped, CI run); the supply bench prints
-       the current with the ring stopped and running.
+     - supply_current row (35.2 nA at tt, 22.1 nA with the ring stopped, CI run at b97e0aa); the supply
+       bench prints the current with the ring stopped and running.
    * - R14
      - The detector tripped at 3.5 nA at tt and 8 nA at ff, all of it drawn from VNEG.
      - major
-     - Ten-device lvt stacks near threshold, 1.55 nA at tt and 3.37 nA at ff at the trip (detector bench).
-     - detector bench prints sense_na at every corner.
+     - Ten-device lvt stacks near threshold, 1.60 nA at tt and 3.62 nA at ff at the trip (detector bench).
+     - detector_sense_typical and detector_sense_fast rows.
    * - R15
      - A strong pump with a slow detector overshoots by about 190 mV.
      - major
@@ -138,8 +138,9 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
    * - R20
      - Scanning at 100 kHz takes more charge from VNEG than the lowest holding code delivers.
      - major
-     - Rated rate 10 kHz. A channel change takes 64 fC at tt and 125 fC at ff (bank bench), more than the
-       35 fC budgeted, so the rated rate loads VNEG with 0.64 to 1.25 nA.
+     - Rated rate 10 kHz. A channel change takes 61.8 fC at tt and 79.6 fC at ff on the extracted bank
+       (bank bench), more than the 35 fC budgeted, so the rated rate loads VNEG with 0.6 to 0.8 nA; three
+       attempts to reach the budget are recorded (signoff/pending).
      - scan_vneg_low and scan_vneg_high rows: the system run changes channels every 100 us from 10.0 to
        11.0 ms at every corner.
    * - R21
@@ -147,8 +148,8 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - major
      - A row of the project's own, read from supply rise.
      - pump_forward_bias row at every corner (regulation bench from supply rise, every p-well node of the
-       pump and its shifters; 182, 157 and 190 mV at tt, ss and ff, extracted); pump bench from
-       VNEG = 0.
+       pump and its shifters; 136, 191 and 156 mV at tt, ss and ff, CI run at b97e0aa); pump bench
+       from VNEG = 0.
    * - R22
      - At ss, 0 C the reservoir's charge can carry a too-weak code through all three checks.
      - major
@@ -168,10 +169,11 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - Each window and shifter node falls from vdd to VNEG every cycle and costs 46 to 69 fC against 132 fC
        pumped.
      - major
-     - Minimum transfer devices and shifters; the windows still fall straight to VNEG (38 to 64 fC a
-       cycle), which the pump bench counts in its net current.
-     - pump bench prints vneg_charge_window_fc; pump_output and calibration_time rows at ss. The fall to
-       vss first is not built (signoff/pending).
+     - Minimum transfer devices and shifters; the windows still fall straight to VNEG (33 to 56 fC a
+       cycle on the schematic), which the pump bench counts in its net current. Three shifters that fall
+       to vss first were built and dropped, the last because it let VNEG rise at power-up (design notes).
+     - pump_current row of the drawn pump; pump_output and calibration_time rows at ss; the fall to vss
+       first stays in signoff/pending with its three attempts.
    * - R25
      - A settling period and a late cal_fail let a failed search read as done.
      - major

@@ -53,35 +53,39 @@ rtl/ and runs in ngspice's d_cosim behind the kit buffers.
 
 ## 3. Results
 
-The figures below come from one `signoff run` of every configuration on a clean clone on 2026-12-22
-(the run of `.ci/run` at commit 2c4180e), all on the schematic, since no layout is extracted yet. Each CI run prints its
-own figures and leaves them in build/signoff/mux8/spec/table.md.
+The figures below come from one run of `.ci/run` on a clean clone at commit b97e0aa on 2026-12-23.
+switch_bank and charge_pump are simulated from their extracted layouts (capacitance extraction by
+signoff), and ring_osc and level_detector from their schematics. Each CI run prints its own figures
+and leaves them in build/signoff/mux8/spec/table.md.
 
 | Row | Limit | Bench | tt | ss | ff |
 |---|---|---|---|---|---|
-| function_typical | at most 0.6 mV | walk | 4.4e-05 mV | | |
-| function_corners | at most 0.6 mV | system | 3.5e-05 mV | 5.2e-05 mV | 1.9e-04 mV |
-| pump_output | -0.70 to -0.35 V | system | -0.504 V | -0.502 V | -0.503 V |
-| calibration_time | at most 10 ms | system | 7.91 ms (code 0) | 8.41 ms (code 0) | 7.41 ms (code 1) |
+| function_typical | at most 0.6 mV | walk | 4.0e-05 mV | | |
+| function_corners | at most 0.6 mV | system | 3.3e-05 mV | 5.0e-05 mV | FF_FUNC |
+| pump_output | -0.70 to -0.35 V | system | -0.507 V | -0.501 V | FF_VNEG |
+| calibration_time | at most 10 ms | system | 7.91 ms | 8.41 ms | FF_CAL |
 | on_resistance | at most 2 kOhm | on_resistance | | 733 Ohm | |
-| settling | at most 2 us | settling | 0.337 us | 0.344 us | 0.343 us |
-| leakage, 70 C | at most 200 pA | leakage | 4.63 pA | 4.58 pA | not measured (time-out) |
-| leakage_reduction, 70 C | at least 5 | leakage | 22.0 (not a row) | 9.6 (not a row) | not measured (time-out) |
-| leakage_reduction_typical, 27 C (stretch) | at least 20 | leakage | 77.0 | | |
-| supply_current | at most 100 nA (stretch 50 nA) | supply | 34.6 nA, analog part only | | |
-| regulation_ripple | at most 100 mV | regulation | 59.5 mV | 48.8 mV | 70.9 mV |
-| regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.545 to -0.476 V | | |
-| startup, 1 us and 1 ms ramps | at most 200 us | startup | 92.6 and 3.2 us | 187 and 3.3 us | 45.0 and 22.5 us |
-| pump_forward_bias (own) | at most 250 mV | regulation | 594 mV, unmet | 613 mV, unmet | 486 mV, unmet |
-| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.526 and -0.476 V | -0.511 and -0.487 V | -0.522 and -0.476 V |
+| settling | at most 2 us | settling | 0.330 us | 0.323 us | 0.192 us |
+| leakage, 70 C | at most 200 pA | leakage | 4.71 pA | 4.60 pA | FF_LEAK |
+| leakage_reduction, 70 C | at least 5 | leakage | 21.6 (not a row) | 9.6 (not a row) | FF_RED |
+| supply_current | at most 100 nA (stretch 50 nA) | supply | 35.2 nA, analog part only | | |
+| regulation_ripple | at most 100 mV | regulation | 63.1 mV | 45.0 mV | 60.9 mV |
+| regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.539 to -0.486 V | | |
+| startup, 1 us and 1 ms ramps | at most 200 us | startup | 14.1 and 1.1 us | 37.3 and 3.6 us | 6.2 and 2.3 us |
+| pump_forward_bias (own) | at most 250 mV | regulation | 136 mV | 191 mV | 156 mV |
+| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.526 and -0.483 V | -0.510 and -0.485 V | FF_SCAN |
 
-The supply bench splits the tt figure into 22.1 nA with the ring stopped and 54.2 nA while it runs,
-which it does 39 % of the time. The forward-bias row misses on one event at power-up: the ring's phases
-start from intermediate levels while the detector's bias settles, and the first plate edge comes with
-both gate windows closed. From 0.3 ms on, the worst p-well node stays within 53 mV of VNEG (regulation
-bench, tt). The ff runs of leakage at 70 C, of the system at vref = 0.60 V and of the late reset, and
-the four floating-reference runs, did not finish within the time that each run is allowed, so those
-rows have no value yet. Every unmet or unmeasured row stands in signoff/pending with its reason.
+The supply bench splits the tt figure into 22.1 nA with the ring stopped and 53.3 nA while it runs,
+which it does 42 % of the time. The drawn blocks have rows of their own in their analog
+configurations: one channel's on-resistance is 350, 781 and 265 Ohm (switch_bank, tt, ss and ff),
+and the pump gives 4.56, 5.39 and 3.25 nA at -0.5 V with 50 kHz phases (charge_pump), both from the
+extracted layouts. Every unmet or unmeasured row stands in signoff/pending with its reason.
+
+The two drawn layouts are shown below (`make plots`, from the GDS that `make layout` writes).
+
+![switch_bank layout](doc/switch_bank_layout.png)
+
+![charge_pump layout](doc/charge_pump_layout.png)
 
 ## 4. Use
 
@@ -89,7 +93,7 @@ The project needs the `signoff` command of this machine, with ngspice 45, Icarus
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item
 that failed stands in signoff/pending with its reason.
 
-Set up and run the main job (the whole circuit at tt, printing its figures):
+Set up and run the main job (the layouts, then the whole circuit at tt, printing its figures):
 
     python3 -m pip install -r requirements.txt && make main
 
