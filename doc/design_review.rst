@@ -128,7 +128,7 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - major
      - The search accepts code 7 after three passing checks, whatever it finds at reset.
      - Icarus testbench: reset released at 2 ms and pulsed during operation; late_reset rows at ff (system
-       run with rst_n released at 2 ms), not measured yet because that run outlasts its time allowance.
+       run with rst_n released at 2 ms: cal_fail 0, VNEG -0.510 V, CI run at b97e0aa).
    * - R19
      - The longest path, every trial failing at its third check and the code ending at 7, took 22 periods.
      - major

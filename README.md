@@ -61,19 +61,19 @@ and leaves them in build/signoff/mux8/spec/table.md.
 | Row | Limit | Bench | tt | ss | ff |
 |---|---|---|---|---|---|
 | function_typical | at most 0.6 mV | walk | 4.0e-05 mV | | |
-| function_corners | at most 0.6 mV | system | 3.3e-05 mV | 5.0e-05 mV | FF_FUNC |
-| pump_output | -0.70 to -0.35 V | system | -0.507 V | -0.501 V | FF_VNEG |
-| calibration_time | at most 10 ms | system | 7.91 ms | 8.41 ms | FF_CAL |
+| function_corners | at most 0.6 mV | system | 3.3e-05 mV | 5.0e-05 mV | 7.4e-03 mV |
+| pump_output | -0.70 to -0.35 V | system | -0.507 V | -0.501 V | -0.508 V |
+| calibration_time | at most 10 ms | system | 7.91 ms | 8.41 ms | 7.91 ms |
 | on_resistance | at most 2 kOhm | on_resistance | | 733 Ohm | |
 | settling | at most 2 us | settling | 0.330 us | 0.323 us | 0.192 us |
-| leakage, 70 C | at most 200 pA | leakage | 4.71 pA | 4.60 pA | FF_LEAK |
-| leakage_reduction, 70 C | at least 5 | leakage | 21.6 (not a row) | 9.6 (not a row) | FF_RED |
+| leakage, 70 C | at most 200 pA | leakage | 4.71 pA | 4.60 pA | 5.01 pA |
+| leakage_reduction, 70 C | at least 5 | leakage | 21.6 (not a row) | 9.6 (not a row) | 57.1 |
 | supply_current | at most 100 nA (stretch 50 nA) | supply | 35.2 nA, analog part only | | |
 | regulation_ripple | at most 100 mV | regulation | 63.1 mV | 45.0 mV | 60.9 mV |
 | regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.539 to -0.486 V | | |
 | startup, 1 us and 1 ms ramps | at most 200 us | startup | 14.1 and 1.1 us | 37.3 and 3.6 us | 6.2 and 2.3 us |
 | pump_forward_bias (own) | at most 250 mV | regulation | 136 mV | 191 mV | 156 mV |
-| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.526 and -0.483 V | -0.510 and -0.485 V | FF_SCAN |
+| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.526 and -0.483 V | -0.510 and -0.485 V | -0.520 and -0.484 V |
 
 The supply bench splits the tt figure into 22.1 nA with the ring stopped and 53.3 nA while it runs,
 which it does 42 % of the time. The drawn blocks have rows of their own in their analog
