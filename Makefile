@@ -64,7 +64,7 @@ crossings:
 	{ echo "# crossings.txt  written by make crossings, do not edit"; \
 	  for corner in $(CROSSINGS); do \
 	    echo "## $$corner"; \
-	    $(SIGNOFF) sim crossings/mux8_crossings.toml oscillator pump pump_current detector bank \
+	    $(SIGNOFF) sim crossings/mux8_crossings.toml oscillator pump detector bank \
 	      --corner $$corner --out build/crossings/$$corner 2>&1 || echo "exit status $$?"; \
 	  done; } > doc/crossings.txt
 

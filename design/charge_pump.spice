@@ -14,8 +14,8 @@
 * ------------------------------------------------------------------------------
 * Gate windows, vneg to vdd
 * ------------------------------------------------------------------------------
-XLSX gx wx vneg vdd vss level_shifter
-XLSY gy wy vneg vdd vss level_shifter
+XLSX gx wx gxbb vneg vdd vss level_shifter
+XLSY gy wy gybb vneg vdd vss level_shifter
 
 * ------------------------------------------------------------------------------
 * Transfer devices, isolated p-well at vneg

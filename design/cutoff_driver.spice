@@ -1,40 +1,13 @@
 * ==============================================================================
 * cutoff_driver.spice  triple-stacked gate driver, vdd or VNEG
 * ==============================================================================
-
-* ------------------------------------------------------------------------------
-* Level shifter with its logic output
-* ------------------------------------------------------------------------------
-* The same devices as level_shifter, with inbb brought out for the pfet stack.
-.subckt cutoff_shifter in out inbb vneg vdd vss
-
-* input inverters
-* The hvt pfet is 1 um long, because its 0.5 um bin leaks 70 nA at ss, 0 C.
-XPI inb in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNI inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPT inbb inb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNT inbb inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* pull-ups, minimum devices
-XPA out inb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPB outb inbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* cut devices and cross-coupled pair, minimum devices
-XNSA out inb cuta vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSB outb inbb cutb vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNA cuta outb vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB cutb out vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* cut-node capacitors, 12.5 fF as in level_shifter
-XKA cuta vneg sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XKB cutb vneg sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-.ends cutoff_shifter
+.include level_shifter.spice
 
 * ------------------------------------------------------------------------------
 * Driver
 * ------------------------------------------------------------------------------
 .subckt cutoff_driver in out vneg vdd vss
-XLS in drive inbb vneg vdd vss cutoff_shifter
+XLS in drive inbb vneg vdd vss level_shifter
 
 * Junctions are the drawn ones. The nodes between stacked gates carry no
 * contact, and each of their two devices takes half of the shared diffusion.

@@ -5,8 +5,9 @@
 * always has its gate at vneg. Each pull-down is cut by a series nfet gated
 * from the logic side, so the pfet never fights a fully-on nfet and little
 * charge goes from vdd into vneg while the shifter flips. Both sides are driven
-* from inverters, because a slow input edge would hold the cut open.
-.subckt level_shifter in out vneg vdd vss
+* from inverters, because a slow input edge would hold the cut open. inbb, the
+* second inverter's output, is brought out for loads that swing 0 to vdd.
+.subckt level_shifter in out inbb vneg vdd vss
 
 * ------------------------------------------------------------------------------
 * Input inverters
