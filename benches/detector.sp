@@ -209,18 +209,26 @@ end
 alter @vnegsrc[pwl] = [ 0 0 1 0 ]
 alter @vrefsrc[pwl] = [ 0 0.5 1.0m 0.5 1.1m 0.4 1.6m 0.55 26.6m 0.80 27.1m $&vsupply 28.1m $&vsupply 28.6m 0.80 53.6m 0.55 54.1m 0.4 ]
 save v(vref) v(below) i(vdet) i(vring) @m.xdut.xgp0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xg1p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xg2p.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xtdiode0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xtcopy0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xtcopy1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xtcopy2.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xtcopy3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xtswitch.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xt1p.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 2u 54.1m 0 20u
 let half = 0.5 * vsupply
 
-* guard current at vref = 0.5 V, from the guard's three devices on vdd
+* guard current at vref = 0.5 V, from every guard device on vdd
 let rest_below = missing
 let stack_a = missing
 let first_a = missing
 let second_a = missing
+let ratio_a = missing
 meas tran rest_below max v(below) from=0.5m to=1.0m
 meas tran stack_a avg @m.xdut.xgp0.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
 meas tran first_a avg @m.xdut.xg1p.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
 meas tran second_a avg @m.xdut.xg2p.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
+let ratio_id = abs(@m.xdut.xtdiode0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtcopy0.msky130_fd_pr__pfet_g5v0d10v5[id])
++ + abs(@m.xdut.xtcopy1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtcopy2.msky130_fd_pr__pfet_g5v0d10v5[id])
++ + abs(@m.xdut.xtcopy3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtswitch.msky130_fd_pr__pfet_g5v0d10v5[id])
++ + abs(@m.xdut.xt1p.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran ratio_a avg ratio_id from=0.5m to=1.0m
 
 * rising trip, counted only when ibias falls to a tenth within 0.1 ms of below
 let guard_up = missing
@@ -253,8 +261,10 @@ if rest_below > missing
     if stack_a > missing
       if first_a > missing
         if second_a > missing
-          let guard_idd_na = 1e9 * (abs(stack_a) + abs(first_a) + abs(second_a))
-          echo "guard_idd_na = $&guard_idd_na"
+          if ratio_a > missing
+            let guard_idd_na = 1e9 * (abs(stack_a) + abs(first_a) + abs(second_a) + ratio_a)
+            echo "guard_idd_na = $&guard_idd_na"
+          end
         end
       end
     end

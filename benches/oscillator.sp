@@ -84,9 +84,10 @@ while run lt runs
     let code = 4
     let tstop = 1e-6 + 14 * period7 * 1.7
   end
+  * ten code-0 periods of up to ten code-7 periods each (7.8 at ss)
   if run eq 2
     let code = 0
-    let tstop = 1e-6 + 10 * period7 * 8.5
+    let tstop = 1e-6 + 10 * period7 * 10
   end
   let ts = 1
   let tr = 1

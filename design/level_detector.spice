@@ -152,25 +152,32 @@ xnbelow    below    n3       vss      vss   sky130_fd_pr__nfet_01v8      w=0.42 
 * Reference guard
 * ------------------------------------------------------------------------------
 * The loop trips at VNEG = -vref, so a vref pin floating above its range
-* would drive the 1.8 V gates past their rating. A 5 V pfet stack at vref
-* weakens as vref rises while a 5 V nfet pair at vref gains current, and
-* guard_n falls once vref passes 0.65 to 0.72 V over the corners. Below the
-* trip the branch carries only the pair's subthreshold current (0.18 nA at
-* vref = 0.6 V at tt, 1.1 nA at ff).
+* would drive the 1.8 V gates past their rating. Two comparators watch vref,
+* and either one holds the guard. In the supply comparator (guard_n) a 5 V
+* pfet stack from vdd weakens as vref rises while a 5 V nfet pair at vref
+* gains current, so its trip moves with vdd by 0.3 to 0.4 V/V. In the ratio
+* comparator (tguard_n) a second pair meets a copy of a branch with two diode
+* drops under its vref input. That trip is set by device ratios, does not
+* move with vdd and rises with temperature. The supply comparator therefore
+* decides when hot and at low vdd, and the ratio comparator when cold or at
+* high vdd. The guard asserted between 0.63 and 0.74 V and let go between
+* 0.61 and 0.72 V at the three corners and at the four crossings of process
+* and supply (detector bench).
 *
-* The slow corner's low supply offsets its higher thresholds, and the trip
-* moves with vdd by 0.3 to 0.4 V/V. At ss and 1.98 V it rose to 0.79 V, and
-* at ff and 1.62 V it fell to 0.61 V, with the release at 0.60 V.
-*
+* The ratio branch draws from vdd at all times. With vref at 0.5 V the guard
+* takes 48 pA at tt and 0.49 nA at ff, against 35 pA and 0.30 nA for a
+* supply comparator alone.
+
 * A MIM capacitor to vdd carries guard_n up with the supply, because the
 * long pfet stack charges its own nodes on picoamps at ss. Left to the stack,
 * guard_n started low, held below and the ring bias through the ramp, and the
 * first pump clock came 227 us after a 1 us ramp and 270 us after a 1 ms
 * ramp at ss (startup bench). 24.5 fF carry 40 pA on a 1 ms ramp at ss,
-* against about 9 pA through the pair at vref = 0.5 V.
+* against about 8 pA through the stack at vref = 0.5 V.
 XGC        guard_n  vdd      sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5
 
-* ten at the 20 um bin end give 1.1 nA at the trip at tt in a ramp run
+* ten at the 20 um bin end, with the pair below, trip at 0.74 V at ff and
+* 1.98 V and release at 0.61 V at ff and 1.62 V in the detector bench
 xgp0       gp1      vref     vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgp1       gp2      vref     gp1      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgp2       gp3      vref     gp2      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -182,17 +189,52 @@ xgp7       gp8      vref     gp7      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42
 xgp8       gp9      vref     gp8      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgp9       guard_n  vref     gp9      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* L sets the trip (0.71 V at tt), W = 0.84 for a trip sigma of 1.2 mV
-* in eight mismatch runs at tt
-xgn0       guard_n  vref     gn1      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.84 l=12   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgn1       gn1      vref     vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.84 l=12   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W = 0.42 um lifts the trip off the 0.60 V release at ff and 1.62 V
+xgn0       guard_n  vref     gn1      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn1       gn1      vref     vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* a quarter of the pair while the guard holds, 15 to 18 mV of hysteresis
+* 0.4 of the pair while the guard holds, 20 to 22 mV of hysteresis at ff
 xgh0       guard_n  vref     gh1      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgh1       gh1      vref     gh2      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgh2       gh2      vref     gh3      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgh3       gh3      vref     gh4      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xghs       gh4      guard    vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgh4       gh4      vref     gh5      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=12   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xghs       gh5      guard    vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Ratio branch. W = 20 um, because at 4 um the branch ran on about 1 pA at
+* vref = 0.5 V and tt, where gmin sets the current (DC sweeps). Two pfet
+* units in series, so that each copy passes half the branch current.
+xtdiode0   tdiode1  tmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtdiode1   tmirror  tmirror  tdiode1  vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinput    tmirror  vref     tsource  vss   sky130_fd_pr__nfet_g5v0d10v5  w=20   l=8    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtdrop0    tsource  tsource  tmid     vss   sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtdrop1    tmid     tmid     vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=20   l=1    nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* five copies put the ratio trip at 0.715 V at tt on the bench ramp, and one
+* is dropped while the guard holds
+xtcopy0    tguard_n tmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcopy1    tguard_n tmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcopy2    tguard_n tmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcopy3    tguard_n tmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcopy4    tguard_n tmirror  textra   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtswitch   textra   guard    vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* six at the 20 um bin end
+xtn0       tguard_n vref     tn1      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn1       tn1      vref     tn2      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn2       tn2      vref     tn3      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn3       tn3      vref     tn4      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn4       tn4      vref     tn5      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn5       tn5      vref     vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tguard_n has no capacitor. The 24.5 fF of guard_n there, at half the
+* current, made the ratio trip lag the 10 mV/ms bench ramp by about 60 mV at
+* ss. Without it the first pump clock came 30 us after a 1 us ramp at ss.
+
+* ratio output, L = 4 um as for the guard_n inverter
+xt1p       tguard   tguard_n vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt1n       tguard   tguard_n vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtor       guard_n  tguard   vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * L = 4 um keeps the crossbar current under 0.2 uA while guard_n snaps
 * (60 us at ff in a ramp run)

@@ -94,6 +94,33 @@ legs and reached its working level only after 180 us. A 155 fF capacitor from vd
 with the supply edge, and the first plate edge comes 30.6 us after a 1 us ramp and 3.6 us after a
 1 ms ramp at ss, and 14.5 and 1.0 us at tt.
 
+1.11 Phase intervals over mismatch
+----------------------------------
+
+In one of eight mismatch samples at tt the cap fall came 1.41 slots before gy closed, against the two
+whole slots of the phase contract (oscillator bench, code 7). The phase generator's own path delays
+leave that interval at 1.81 slots nominal at tt, 1.98 at ss and 1.73 at ff, and the rising tap edges,
+set by starved pfets of 0.42 x 0.9 um, spread it by about 0.3 slot. The falling edges, set by the
+2.4 x 4 um starved nfets, spread by about 3 %. Three attempts were run, and the ring is unchanged:
+
+1. Starved pfets as three fingers of 0.42 x 2.7 um left no sample failing, but code 7 ran 19 % slower
+   (132 kHz at tt), which puts code 4 under 150 kHz at ff.
+2. Fingers of 0.42 x 2.2 um and the phase generator's starved pfets as two 0.42 x 2 um devices left
+   one sample at 1.45 slots.
+3. Two more tap readers in the o4 path closed both windows later, and no sample failed at tt. The
+   added delay is 0.2 slot at ss and 0.7 at ff, so the gap after gy fell to 0.94 slot at ff, two stop
+   runs failed at ff, and with fingers of L = 2 um the code-0 run at ss printed no figures.
+
+1.12 Enable flop held between its states
+----------------------------------------
+
+At ff the first stop run of the oscillator bench raised en_n about 40 ns before a rising cap edge,
+inside the kit flop's recovery window. Its master latch settled at 0.87 and 0.83 V and stayed there
+for the whole 11 us stop, and the flop drew 45 uA from vdd (idd_stopped_na). Gear integration at 5 ns
+steps damps the latch's regeneration, whose time constant is tens of picoseconds, so the run holds a
+balanced state that a real latch leaves at once. The stop and restart checks pass in that run, and
+the stopped current is read from that one stop, so the printed figure is not the chip's.
+
 2. Switch bank
 ==============
 
@@ -184,6 +211,30 @@ nodes on picoamps at ss, guard_n started low and held below and the ring bias th
 ramp, and the first pump clock came 227 us after a 1 us ramp and 270 us after a 1 ms ramp at ss
 (startup bench). A 24.5 fF capacitor to vdd now carries guard_n up with the supply, and the guard
 trips moved by under 8 mV (0.660 and 0.628 V at ss).
+
+At the crossings of process and supply this single comparator missed twice (make crossings): at ss
+with 1.98 V it asserted at 0.795 V, and at ff with 1.62 V it let go at 0.596 V, inside the rated range,
+so a chip there would end its search in cal_fail. DC sweeps of single branches at eleven settings of
+corner, supply and temperature ruled out the simple cures. The lvt reference copy against the 5 V pair
+spread from under 0.45 V at 70 C to 0.78 V at ss and 0 C. A branch of two diode drops under a 5 V
+input device does not follow vdd, but its trip rises with temperature, from 0.59 V at 0 C to 0.82 V at
+70 C. At W = 4 um that branch ran on about 1 pA, where the default gmin set its current and hid the
+temperature slope. The guard now holds on either of two comparators. The supply comparator decides
+when hot and at low supply, and a ratio comparator, a second pair against five pfet copies of the
+diode-drop branch at W = 20 um, decides when cold or at high supply. Three attempts were run:
+
+1. The ratio comparator with 24.5 fF on its node and a 9-pfet stack over a 0.64 um pair lagged the
+   10 mV/ms bench ramp by 40 to 65 mV (46 mV of apparent hysteresis at tt, 102 mV at ss with 1.98 V).
+2. Without the capacitor and at twice the current, with 13 pfets over a 0.42 um pair, it let go at
+   0.594 V at ff with 1.62 V.
+3. With 10 pfets it asserts between 0.626 and 0.738 V and lets go between 0.606 and 0.718 V at tt,
+   ss, ff and the four crossings (detector bench). This is the guard in the design.
+
+The margins are 6 mV at the release (ff with 1.62 V) and 12 mV at the assert (ff with 1.98 V), and the
+trip spreads about 8 mV over the eight mismatch samples at tt (0.703 to 0.728 V), against 1.2 mV for the
+single comparator. The ratio branch draws from vdd at all times, and the guard takes 46 pA at tt with
+vref at 0.5 V against 35 pA before (guard_idd_na). Settings off the corners' own temperatures (ss at
+70 C, ff at 0 C) were not run.
 
 3.7 Spread of the trip over mismatch
 ------------------------------------
@@ -379,3 +430,21 @@ leakage bench sets gmin = 1e-15. Two runs of the leakage bench at tt and 70 C wi
 extracted, one at 1e-15 and one at 1e-16, gave 4.714 and 4.707 pA of summed leakage, and a reduction of
 21.57 and 21.60. The figure moves by 0.15 %, so 1e-15 is far enough below the junctions.
 
+7.3 Time-step control with the logic in XSPICE
+----------------------------------------------
+
+ngspice cuts trtol from 7 to 1 for the whole circuit wherever an XSPICE device stands, and in the
+whole-circuit benches those are only the logic's bridges and its d_cosim instance. At trtol = 1 the
+first 2 ms of the system bench at ff took 103 115 time points and 447 s. The control variable xtrtol
+keeps the default of 7 (the configuration's start-up file sets it), and the same window took 39 806
+points and 299 s, with the mean VNEG over its last 0.2 ms 0.6 mV apart. The leakage bench at ff and
+70 C took 24.5 minutes and read 4.46 pA and a reduction of 64.1, against 5.01 pA and 57.1 at trtol = 1.
+The 11 % that the time step moves the picoamp mean is far inside the leakage and reduction limits.
+A looser reltol (2e-3), a larger vntol, more Newton iterations a step (itl4 = 25) and longer step
+limits (300 ns, none) gained 12 % at most or ran slower.
+
+Device bypass took a further third off the 2 ms window but is not used. It turned the leakage at ff
+into -1.24 pA with xtrtol and -0.89 pA at trtol = 1, because it keeps device currents that are stale
+by less than its tolerances, and the picoamp mean over whole limit cycles is a small remainder of the
+displacement current that the VNEG ripple couples into com. It also moved the detector delay at ss
+from 17.14 to 16.23 us, so no nanoamp figure was trusted to it.
