@@ -33,12 +33,14 @@ xref rin0 0 0 0 0 0 0 0 rcom 0 rsel rsel rsel rsel rsel rsel rsel 0 vdd 0 switch
 .control
 save v(vdd) v(xdut.vneg) v(below) v(cal_fail) v(cal_done) i(visel) i(viref)
 * steps of at most 100 ns, because longer ones across the ring's edges took
-* about 15 Newton iterations each and ran slower overall
-tran 1u 11m 0 100n
+* about 15 Newton iterations each and ran slower overall. The run ends at
+* 12 ms, so that the window from 10 ms holds whole limit cycles of up to 1 ms
+* (0.52 ms at ss and 70 C).
+tran 1u 12m 0 100n
 let isel = -i(visel)
 let iref = -i(viref)
 wrdata leakage.txt v(vdd) v(xdut.vneg) v(below) v(cal_fail) v(cal_done) isel iref
-meas tran vneg_end find v(xdut.vneg) at=10.9m
+meas tran vneg_end find v(xdut.vneg) at=11.9m
 print vneg_end
 .endc
 .end

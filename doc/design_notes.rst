@@ -448,3 +448,24 @@ into -1.24 pA with xtrtol and -0.89 pA at trtol = 1, because it keeps device cur
 by less than its tolerances, and the picoamp mean over whole limit cycles is a small remainder of the
 displacement current that the VNEG ripple couples into com. It also moved the detector delay at ss
 from 17.14 to 16.23 us, so no nanoamp figure was trusted to it.
+
+8. Calibration logic
+====================
+
+8.1 Held code without limit cycles
+----------------------------------
+
+In the CI run at 72baa30 the search at tt held code 0. From cal_done at 8.41 ms to the end of the
+system run at 11.6 ms, VNEG stayed between -0.48 and -0.51 V with the ring running, and below was
+asserted only once (9.43 to 9.65 ms), so the run held no whole limit cycle and pump_output, its cycle
+rows and the scan rows have no value at tt. A check passes when its period sees below both asserted
+and released, and a single edge of below inside a period gives both levels. A code that only just
+outruns the load, whose cycles last up to about 1.5 ms, can therefore pass three checks in a row.
+During the search the same code gave edges at 7.80 and 7.92 ms, inside one period. The CI run at
+b97e0aa, at trtol = 1, held a stronger code at tt and read -0.507 V. A check that asks for a rising
+and a falling edge of below inside its period would hold only codes whose limit cycles are shorter
+than a period. It is not built yet.
+
+At ss and 70 C the leakage bench's held code cycled every 0.52 ms, and the 1 ms window from 10 to
+11 ms held no whole cycle from its first edge, so that run gave no leakage figure. The bench now runs
+to 12 ms.

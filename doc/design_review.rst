@@ -191,8 +191,8 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - vref at 0.70 V drives VNEG to -0.73 V.
      - minor
      - vref rated 0.40 to 0.60 V.
-     - pump_output_vref_high row, system run at ff with vref at 0.60 V, not measured yet because that
-       run outlasts its time allowance.
+     - pump_output_vref_high row, system run at ff with vref at 0.60 V (-0.610 V in the CI run at
+       72baa30).
    * - R28
      - Leakage was read from runs whose search had failed, by falling back to the whole window.
      - major
@@ -203,10 +203,11 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
    * - R29
      - A floating vref that settles high gives a trip out of the pump's reach.
      - major
-     - A guard in the detector holds below and cuts the ring bias once vref passes 0.65 to 0.72 V over
-       the corners, so the search ends in cal_fail with VNEG near 0 V.
+     - A guard in the detector holds below and cuts the ring bias once vref passes 0.63 to 0.74 V over
+       the corners and the crossings of process and supply, so the search ends in cal_fail with VNEG
+       near 0 V. Two comparators hold it, one against the supply and one set by device ratios.
      - floating_reference rows at ss and ff from vdd/2 and from vdd; guard_assert and guard_release
-       rows.
+       rows at every corner, and at the four crossings (make crossings).
    * - R30
      - The selected driver's nfet stack sat at VGS = \|VNEG\| and drew 6.6 nA at -0.7 V at ff.
      - major

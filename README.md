@@ -10,8 +10,8 @@ in four phases: two gate windows from VNEG to vdd and a plate clock whose edges 
 search sets the oscillator trim to the lowest code at which the loop completes a limit cycle in each of three clock periods in a row.
 
 mux8 is rated for vref from 0.40 to 0.60 V and for continuous channel changes at up to 10 kHz. A
-change takes 64 fC from VNEG at tt and 125 fC at ff (bank bench, schematic), so faster scanning can
-take more charge than the held trim code delivers.
+change takes 61.8 fC from VNEG at tt and 79.6 fC at ff (bank bench, extracted bank), so faster
+scanning can take more charge than the held trim code delivers.
 
 The design follows Standby Power Reduction Techniques for Ultra-Low Power Processors (Sections II and IV).
 
@@ -53,30 +53,37 @@ rtl/ and runs in ngspice's d_cosim behind the kit buffers.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit b97e0aa on 2026-12-23.
-switch_bank and charge_pump are simulated from their extracted layouts (capacitance extraction by
-signoff), and ring_osc and level_detector from their schematics. Each CI run prints its own figures
-and leaves them in build/signoff/mux8/spec/table.md.
+The figures below come from one run of `.ci/run` on a clean clone at commit 72baa30 on 2026-12-23
+(80 minutes of wall time on 8 cores), except the leakage rows, which come from a run of the leakage
+bench at tt, ss and ff after it was lengthened to 12 ms (own run of `signoff sim` on the commit that follows 72baa30). switch_bank and charge_pump are
+simulated from their extracted layouts (capacitance extraction by signoff), and ring_osc and
+level_detector from their schematics. Each CI run prints its own figures and leaves them in
+build/signoff/mux8/spec/table.md. An empty cell is a row that the run left without a value, and
+signoff/pending gives the reason.
 
 | Row | Limit | Bench | tt | ss | ff |
 |---|---|---|---|---|---|
-| function_typical | at most 0.6 mV | walk | 4.0e-05 mV | | |
-| function_corners | at most 0.6 mV | system | 3.3e-05 mV | 5.0e-05 mV | 7.4e-03 mV |
-| pump_output | -0.70 to -0.35 V | system | -0.507 V | -0.501 V | -0.508 V |
-| calibration_time | at most 10 ms | system | 7.91 ms | 8.41 ms | 7.91 ms |
+| function_typical | at most 0.6 mV | walk | 4.9e-05 mV | | |
+| function_corners | at most 0.6 mV | system | -3.5e-05 mV | -4.9e-05 mV | -4.0e-05 mV |
+| pump_output | -0.70 to -0.35 V | system | no whole limit cycle | -0.499 V | -0.506 V |
+| calibration_time | at most 10 ms | system | 8.41 ms | 8.41 ms | 7.41 ms |
 | on_resistance | at most 2 kOhm | on_resistance | | 733 Ohm | |
-| settling | at most 2 us | settling | 0.330 us | 0.323 us | 0.192 us |
-| leakage, 70 C | at most 200 pA | leakage | 4.71 pA | 4.60 pA | 5.01 pA |
-| leakage_reduction, 70 C | at least 5 | leakage | 21.6 (not a row) | 9.6 (not a row) | 57.1 |
-| supply_current | at most 100 nA (stretch 50 nA) | supply | 35.2 nA, analog part only | | |
-| regulation_ripple | at most 100 mV | regulation | 63.1 mV | 45.0 mV | 60.9 mV |
-| regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.539 to -0.486 V | | |
-| startup, 1 us and 1 ms ramps | at most 200 us | startup | 14.1 and 1.1 us | 37.3 and 3.6 us | 6.2 and 2.3 us |
-| pump_forward_bias (own) | at most 250 mV | regulation | 136 mV | 191 mV | 156 mV |
-| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.526 and -0.483 V | -0.510 and -0.485 V | -0.520 and -0.484 V |
+| settling | at most 2 us | settling | 0.330 us | 0.323 us | 0.325 us |
+| leakage, 70 C | at most 200 pA | leakage | 4.54 pA | 4.61 pA | 4.53 pA |
+| leakage_reduction, 70 C | at least 5 | leakage | 22.4 (not a row) | 9.6 (not a row) | 63.0 |
+| supply_current | at most 100 nA (stretch 50 nA) | supply | 36.6 nA, analog part only | | |
+| regulation_ripple | at most 100 mV | regulation | 55.0 mV | 45.0 mV | 53.6 mV |
+| regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.538 to -0.485 V | | |
+| startup, 1 us and 1 ms ramps | at most 200 us | startup | 14.1 and 2.1 us | 37.2 and 3.9 us | 6.0 and 2.8 us |
+| pump_forward_bias (own) | at most 250 mV | regulation | 134 mV | 150 mV | 154 mV |
+| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | no whole limit cycle | -0.509 and -0.483 V | -0.529 and -0.446 V |
+| pump_output_vref_high (own) | -0.70 to -0.35 V | system, vref 0.60 V | | | -0.610 V |
+| late_reset_vneg (own) | -0.70 to -0.35 V | late_reset | | | -0.510 V |
 
-The supply bench splits the tt figure into 22.1 nA with the ring stopped and 53.3 nA while it runs,
-which it does 42 % of the time. The drawn blocks have rows of their own in their analog
+The supply bench splits the tt figure into 20.2 nA with the ring stopped and 58.5 nA while it runs,
+which it does 42 % of the time. The stretch row leakage_reduction_typical (tt, 27 C) has no value in
+the 12 ms run: the leakage there is a few femtoamps, and its mean over the window came out at -0.3 fA,
+which the bench refuses (the 11 ms run at 72baa30 read 0.013 pA and a reduction of 563). The drawn blocks have rows of their own in their analog
 configurations: one channel's on-resistance is 350, 781 and 265 Ohm (switch_bank, tt, ss and ff),
 and the pump gives 4.56, 5.39 and 3.25 nA at -0.5 V with 50 kHz phases (charge_pump), both from the
 extracted layouts. Every unmet or unmeasured row stands in signoff/pending with its reason.
