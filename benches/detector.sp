@@ -216,19 +216,14 @@ let half = 0.5 * vsupply
 
 * guard current at vref = 0.5 V, from every guard device on vdd
 let rest_below = missing
-let stack_a = missing
-let first_a = missing
-let second_a = missing
-let ratio_a = missing
+let guard_a = missing
 meas tran rest_below max v(below) from=0.5m to=1.0m
-meas tran stack_a avg @m.xdut.xgp0.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
-meas tran first_a avg @m.xdut.xg1p.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
-meas tran second_a avg @m.xdut.xg2p.msky130_fd_pr__pfet_g5v0d10v5[id] from=0.5m to=1.0m
-let ratio_id = abs(@m.xdut.xtdiode0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtcopy0.msky130_fd_pr__pfet_g5v0d10v5[id])
-+ + abs(@m.xdut.xtcopy1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtcopy2.msky130_fd_pr__pfet_g5v0d10v5[id])
-+ + abs(@m.xdut.xtcopy3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtswitch.msky130_fd_pr__pfet_g5v0d10v5[id])
-+ + abs(@m.xdut.xt1p.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran ratio_a avg ratio_id from=0.5m to=1.0m
+let guard_id = abs(@m.xdut.xgp0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xg1p.msky130_fd_pr__pfet_g5v0d10v5[id])
++ + abs(@m.xdut.xg2p.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtdiode0.msky130_fd_pr__pfet_g5v0d10v5[id])
++ + abs(@m.xdut.xtcopy0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtcopy1.msky130_fd_pr__pfet_g5v0d10v5[id])
++ + abs(@m.xdut.xtcopy2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xtcopy3.msky130_fd_pr__pfet_g5v0d10v5[id])
++ + abs(@m.xdut.xtswitch.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xt1p.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran guard_a avg guard_id from=0.5m to=1.0m
 
 * rising trip, counted only when ibias falls to a tenth within 0.1 ms of below
 let guard_up = missing
@@ -258,15 +253,9 @@ meas tran guard_fall_at find v(vref) when v(below)=$&half fall=1 td=28.1m
 
 if rest_below > missing
   if rest_below < $&half
-    if stack_a > missing
-      if first_a > missing
-        if second_a > missing
-          if ratio_a > missing
-            let guard_idd_na = 1e9 * (abs(stack_a) + abs(first_a) + abs(second_a) + ratio_a)
-            echo "guard_idd_na = $&guard_idd_na"
-          end
-        end
-      end
+    if guard_a > missing
+      let guard_idd_na = 1e9 * guard_a
+      echo "guard_idd_na = $&guard_idd_na"
     end
   end
 end
