@@ -458,13 +458,26 @@ from 17.14 to 16.23 us, so no nanoamp figure was trusted to it.
 In the CI run at 72baa30 the search at tt held code 0. From cal_done at 8.41 ms to the end of the
 system run at 11.6 ms, VNEG stayed between -0.48 and -0.51 V with the ring running, and below was
 asserted only once (9.43 to 9.65 ms), so the run held no whole limit cycle and pump_output, its cycle
-rows and the scan rows have no value at tt. A check passes when its period sees below both asserted
-and released, and a single edge of below inside a period gives both levels. A code that only just
-outruns the load, whose cycles last up to about 1.5 ms, can therefore pass three checks in a row.
-During the search the same code gave edges at 7.80 and 7.92 ms, inside one period. The CI run at
-b97e0aa, at trtol = 1, held a stronger code at tt and read -0.507 V. A check that asks for a rising
-and a falling edge of below inside its period would hold only codes whose limit cycles are shorter
-than a period. It is not built yet.
+rows and the scan rows had no value at tt. The cause was the check. It passed when its period saw
+below both asserted and released, and a single edge of below inside a period gives both levels. Code
+0 pumped only about 15 % more than the load at tt, so its pump-down from the release trip took 0.4 to
+1.5 ms (0.42, 0.69 and 1.52 ms in a rerun of the system bench at tt on the same design), and with
+one edge in each period it passed three checks in a row. The CI run at b97e0aa, at trtol = 1, held
+code 1 there, so the held code depended on where the edges fell against the clock.
+
+A check now passes when below was asserted in each half of its period and released at some time in
+it. A code is held only if it pumps VNEG back to the trip in less than about half a period, which
+the stronger neighbour of a code that only just outruns the load does at once (code 1 took 0.09 ms at
+tt). A check that asks for a rising and a falling edge of below inside one period was not built,
+because the rise from the bottom of the ripple to the release trip alone took 0.42 ms at ss with the
+ring stopped, so that check would leave every code at ss close to failing. The release is still
+required within the period, so a code carried by the reservoir's charge still fails. In the system
+bench (signoff sim, extracted switch_bank and charge_pump, schematic ring_osc and level_detector)
+the search now holds code 1 at tt (cal_done 7.91 ms, 20 whole limit cycles after it, pump_output
+-0.507 V) and code 1 at ss (7.41 ms, 8 cycles, -0.508 V), where code 0 had passed with pump-down
+times of 0.34 to 0.37 ms before. The Icarus testbench gains cases in which a code outruns the load
+by 30 mV of the reservoir in 0.8 ms, with limit cycles of about 1 ms; the former check held code 0
+in one of them.
 
 At ss and 70 C the leakage bench's held code cycled every 0.52 ms, and the 1 ms window from 10 to
 11 ms held no whole cycle from its first edge, so that run gave no leakage figure. The bench now runs

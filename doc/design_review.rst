@@ -153,11 +153,13 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
    * - R22
      - At ss, 0 C the reservoir's charge can carry a too-weak code through all three checks.
      - major
-     - C3 kept at 7 pF, and a check passes only when below is both asserted and released within its
-       period, so a code whose below stays asserted on stored charge fails its first check.
+     - C3 kept at 7 pF, and a check passes only when below is released within its period and
+       asserted in both of its halves, so a code whose below stays asserted on stored charge fails
+       its first check and a code that only just outruns the load is not held (design notes, held
+       code without limit cycles).
      - Icarus testbench reservoir-carry cases (no weaker code than the lowest holding one is held
-       with cal_fail low; three of the seven slow loops end in cal_fail). system run at ss holds code 0
-       with whole limit cycles after cal_done.
+       with cal_fail low; three of the seven slow loops end in cal_fail). system run at ss holds code 1
+       with whole limit cycles after cal_done, and code 0 fails its trial there.
    * - R23
      - A stop at any instant can close a window while its plate still moves.
      - major

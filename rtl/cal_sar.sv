@@ -15,31 +15,41 @@ module cal_sar (
     // -------------------------------------------------------------------------
     // below is asynchronous to cal_clk and can pulse for a few microseconds
     // only, so each flag is set directly by the detector level and cleared at
-    // the start of every period. hit_flag records below asserted, above_flag
-    // records below released.
-    logic hit_flag, above_flag;
+    // the start of its window. first_flag and second_flag record below
+    // asserted in the first and the second half of the period, above_flag
+    // records below released at any time in it.
+    logic first_flag, second_flag, above_flag;
 
     always_ff @(posedge cal_clk or posedge below)
-        if (below) hit_flag <= 1'b1;
-        else       hit_flag <= 1'b0;
+        if (below) first_flag <= 1'b1;
+        else       first_flag <= 1'b0;
+
+    always_ff @(negedge cal_clk or posedge below)
+        if (below) second_flag <= 1'b1;
+        else       second_flag <= 1'b0;
 
     always_ff @(posedge cal_clk or negedge below)
         if (!below) above_flag <= 1'b1;
         else        above_flag <= 1'b0;
 
     // Flag synchronizers
-    // The second stage runs on the falling edge, which gives the first stage
-    // half a period to resolve and still decides each check one period after
-    // it ends.
-    logic hit_meta, above_meta, pass, above;
+    // Each flag is sampled at the end of its window. The last stage runs on
+    // the falling edge, which gives the second-half and above samples half a
+    // period to resolve and still decides each check one period after it
+    // ends.
+    logic first_meta, second_meta, above_meta, pass, above;
+
+    always_ff @(negedge cal_clk or negedge rst_n)
+        if (!rst_n) first_meta <= 1'b0;
+        else        first_meta <= first_flag;
 
     always_ff @(posedge cal_clk or negedge rst_n)
         if (!rst_n) begin
-            hit_meta   <= 1'b0;
-            above_meta <= 1'b0;
+            second_meta <= 1'b0;
+            above_meta  <= 1'b0;
         end else begin
-            hit_meta   <= hit_flag;
-            above_meta <= above_flag;
+            second_meta <= second_flag;
+            above_meta  <= above_flag;
         end
 
     always_ff @(negedge cal_clk or negedge rst_n)
@@ -47,7 +57,7 @@ module cal_sar (
             pass  <= 1'b0;
             above <= 1'b0;
         end else begin
-            pass  <= hit_meta;
+            pass  <= first_meta && second_meta;
             above <= above_meta;
         end
 
@@ -60,13 +70,15 @@ module cal_sar (
     // the first decision after a code change belongs to the old code, so all
     // three are ignored.
     //
-    // A check passes when below was both asserted and released within its
-    // period, so the loop completed a limit cycle at that code. A code too weak
-    // for the load can keep below asserted for several periods on the
-    // reservoir's charge alone, and a code that only just outruns the load
-    // sits below the trip for longer than a period. Neither shows both levels
-    // in one period, so neither is held. A code is accepted after three passing
-    // checks in a row.
+    // A check passes when below was asserted in both halves of its period and
+    // released at some time in it. A code too weak for the load can keep below
+    // asserted for several periods on the reservoir's charge alone, so a check
+    // also needs a release. A code that only just outruns the load pulls VNEG
+    // back to the trip in more than half a period, and a single edge of below
+    // in each period would let it pass three checks on a limit cycle of up to
+    // 1.5 ms. Asking for below in each half holds only codes whose pump-down
+    // from the release trip takes less than about half a period. A code is
+    // accepted after three passing checks in a row.
     //
     // Code 7 is accepted first, in the wait that follows reset, so a late or
     // repeated reset that finds the loop regulating starts the search at once.

@@ -20,8 +20,8 @@ raddr1   0        addr1    1k
 raddr2   vdd      addr2    1k
 
 * Detector stand-in
-* Low while VNEG pumps down, then toggling as in regulation. From 3.85 ms to
-* 5.05 ms it stays low, so the trial of code 1 fails and the held code is 2.
+* Low while VNEG pumps down, then toggling as in regulation. From 5.35 ms to
+* 6.70 ms it stays low, so the trial of code 1 fails and the held code is 2.
 vbelow   below_src 0  pwl(0 0  949.98u 0
 +  950.00u 0       950.02u {vdd}  1100.00u {vdd}  1100.02u 0
 + 1200.00u 0      1200.02u {vdd}  1350.00u {vdd}  1350.02u 0
@@ -35,19 +35,18 @@ vbelow   below_src 0  pwl(0 0  949.98u 0
 + 3200.00u 0      3200.02u {vdd}  3350.00u {vdd}  3350.02u 0
 + 3450.00u 0      3450.02u {vdd}  3600.00u {vdd}  3600.02u 0
 + 3700.00u 0      3700.02u {vdd}  3850.00u {vdd}  3850.02u 0
-+ 5050.00u 0      5050.02u {vdd}  5200.00u {vdd}  5200.02u 0
-+ 5300.00u 0      5300.02u {vdd}  5450.00u {vdd}  5450.02u 0
-+ 5550.00u 0      5550.02u {vdd}  5700.00u {vdd}  5700.02u 0
-+ 5800.00u 0      5800.02u {vdd}  5950.00u {vdd}  5950.02u 0
-+ 6050.00u 0      6050.02u {vdd}  6200.00u {vdd}  6200.02u 0
-+ 6300.00u 0      6300.02u {vdd}  6450.00u {vdd}  6450.02u 0
-+ 6550.00u 0      6550.02u {vdd}  6700.00u {vdd}  6700.02u 0
-+ 6800.00u 0      6800.02u {vdd}  6950.00u {vdd}  6950.02u 0
-+ 7050.00u 0      7050.02u {vdd}  7200.00u {vdd}  7200.02u 0
-+ 7300.00u 0      7300.02u {vdd}  7450.00u {vdd}  7450.02u 0
-+ 7550.00u 0      7550.02u {vdd}  7700.00u {vdd}  7700.02u 0
-+ 7800.00u 0      7800.02u {vdd}  7950.00u {vdd}  7950.02u 0
-+ 8050.00u 0      8050.02u {vdd}  8200.00u {vdd}  8200.02u 0
++ 3950.00u 0      3950.02u {vdd}  4100.00u {vdd}  4100.02u 0
++ 4200.00u 0      4200.02u {vdd}  4350.00u {vdd}  4350.02u 0
++ 4450.00u 0      4450.02u {vdd}  4600.00u {vdd}  4600.02u 0
++ 4700.00u 0      4700.02u {vdd}  4850.00u {vdd}  4850.02u 0
++ 4950.00u 0      4950.02u {vdd}  5100.00u {vdd}  5100.02u 0
++ 5200.00u 0      5200.02u {vdd}  5350.00u {vdd}  5350.02u 0
++ 6700.00u 0      6700.02u {vdd}  6850.00u {vdd}  6850.02u 0
++ 6950.00u 0      6950.02u {vdd}  7100.00u {vdd}  7100.02u 0
++ 7200.00u 0      7200.02u {vdd}  7350.00u {vdd}  7350.02u 0
++ 7450.00u 0      7450.02u {vdd}  7600.00u {vdd}  7600.02u 0
++ 7700.00u 0      7700.02u {vdd}  7850.00u {vdd}  7850.02u 0
++ 7950.00u 0      7950.02u {vdd}  8100.00u {vdd}  8100.02u 0
 + )
 rbelow   below_src below  1k
 

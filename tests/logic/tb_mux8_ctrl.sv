@@ -116,7 +116,8 @@ module tb_mux8_ctrl;
 
     // Lowest code whose pump outruns the load by a factor. The search must
     // hold no weaker code than code_for(1), and a code with enough margin to
-    // recover within one period passes its trial.
+    // pump down from the release trip within a quarter period passes its
+    // trial.
     function automatic int code_for(input real factor);
         for (int code = 0; code < 8; code++)
             if (per_code() * (code + 1) > factor * load)
@@ -236,12 +237,23 @@ module tb_mux8_ctrl;
         #1000;
         check_decoder("in reset");
 
-        // Every lowest holding code, typical loop: 2.3 nA a code step
+        // Every lowest holding code, typical loop: 2.3 nA a code step. Where
+        // even code 7 falls short of twice the load, its pump-down can take
+        // longer than half a period, and cal_fail is allowed.
         for (int h = 0; h < 8; h++) begin
             setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 0.5);
             load = load_for(h);
             run_case($sformatf("typical loop, load %0.2f nA", load * 1e9), 300_000,
-                     code_for(1.0), code_for(2.0), 1'b0);
+                     code_for(1.0), code_for(2.0), 1'b0, per_code() * 8.0 < 2.0 * load);
+        end
+
+        // A code whose pump outruns the load by 30 mV of the reservoir in
+        // 0.8 ms, so that its limit cycles last about 1 ms, must not be held
+        for (int h = 0; h < 6; h += 2) begin
+            setup(7e-12, 0.02, 20e3, 20e-6, 0.015, 0.5);
+            load = per_code() * (h + 1) - reservoir * 0.03 / 0.8e-3;
+            run_case($sformatf("code %0d only just holding, load %0.2f nA", h, load * 1e9), 300_000,
+                     h + 1, code_for(2.0), 1'b0);
         end
 
         // Reservoir carry: a slow detector on a large reservoir with a small

@@ -7,7 +7,8 @@ cut-off generator: a three-transistor, three-capacitor negative charge pump, one
 driver per channel behind a VNEG-to-vdd level shifter, a current-starved ring oscillator with its starved
 devices next to the output node, and a nanoamp level detector that gates the oscillator. The pump runs
 in four phases: two gate windows from VNEG to vdd and a plate clock whose edges fall inside them. At power-up a 3-bit successive-approximation
-search sets the oscillator trim to the lowest code at which the loop completes a limit cycle in each of three clock periods in a row.
+search sets the oscillator trim to the lowest code at which, in each of three clock periods in a row, the
+detector reports VNEG below the trip in both halves of the period and releases at least once.
 
 mux8 is rated for vref from 0.40 to 0.60 V and for continuous channel changes at up to 10 kHz. A
 change takes 61.8 fC from VNEG at tt and 79.6 fC at ff (bank bench, extracted bank), so faster
