@@ -118,8 +118,14 @@ At ff the first stop run of the oscillator bench raised en_n about 40 ns before 
 inside the kit flop's recovery window. Its master latch settled at 0.87 and 0.83 V and stayed there
 for the whole 11 us stop, and the flop drew 45 uA from vdd (idd_stopped_na). Gear integration at 5 ns
 steps damps the latch's regeneration, whose time constant is tens of picoseconds, so the run holds a
-balanced state that a real latch leaves at once. The stop and restart checks pass in that run, and
-the stopped current is read from that one stop, so the printed figure is not the chip's.
+balanced state that a real latch leaves at once. With Gear (backward differentiation), a step many
+times the latch's regeneration time damps its growing mode instead of following it. The stop and
+restart checks pass in that run, and the latch's slave held en low throughout.
+
+The bench read the stopped current from that first stop alone, so the printed figure was not the
+chip's. It now reads it from the stop requested furthest ahead of the next cap rise, which releases
+the set almost a whole period before the clock edge. In a rerun at ff (signoff sim, schematic ring_osc)
+that gave 13.2 nA, and the metastable stop still passed its stop and restart checks.
 
 2. Switch bank
 ==============
