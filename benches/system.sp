@@ -1,6 +1,6 @@
 * system.sp  supply rise, calibration search, scanning, then a settled channel
 
-.param ramp_us=100 rst_us=300 vref_v=0.5
+.param ramp_us=100 rst_us=300 vref_v=0.5 tstop_ms=11.6
 .include rig/mux8_logic.spice
 
 * ------------------------------------------------------------------------------
@@ -26,15 +26,20 @@ vaddr1 addr_src1 0 pwl(0 0 10.2m 0 10.2001m {vdd} 10.4m {vdd} 10.4001m 0 10.6m 0
 vaddr2 addr_src2 0 pwl(0 0 10.4m 0 10.4001m {vdd} 10.8m {vdd} 10.8001m 0)
 ven en_src 0 pwl(0 0 0.1m {vdd})
 
+* run length in ms, shorter where a row needs no scan and no settled channel
+vtstop tstop_level 0 {tstop_ms}
+
 .control
 save v(vdd) v(xdut.vneg) v(below) v(cal_done) v(cal_fail) v(com) v(src0) v(trim0) v(trim1) v(trim2)
 * steps of at most 100 ns, because longer ones across the ring's edges took
 * about 15 Newton iterations each and ran slower overall
-tran 1u 11.6m 0 100n
+let tstop = @vtstop[dc] * 1e-3
+let tread = tstop - 0.1e-3
+tran 1u $&tstop 0 100n
 wrdata system.txt v(vdd) v(xdut.vneg) v(below) v(cal_done) v(cal_fail) v(com) v(src0)
-meas tran trim0_v find v(trim0) at=11.5m
-meas tran trim1_v find v(trim1) at=11.5m
-meas tran trim2_v find v(trim2) at=11.5m
+meas tran trim0_v find v(trim0) at=$&tread
+meas tran trim1_v find v(trim1) at=$&tread
+meas tran trim2_v find v(trim2) at=$&tread
 let held_code = (trim0_v gt 0.9) + 2 * (trim1_v gt 0.9) + 4 * (trim2_v gt 0.9)
 print held_code
 .endc

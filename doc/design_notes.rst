@@ -455,6 +455,19 @@ by less than its tolerances, and the picoamp mean over whole limit cycles is a s
 displacement current that the VNEG ripple couples into com. It also moved the detector delay at ss
 from 17.14 to 16.23 us, so no nanoamp figure was trusted to it.
 
+7.4 One run holding up the CI run
+---------------------------------
+
+In the CI run at b13ab05 every run but one had ended 59 minutes in. The system run at ff with vref
+at 0.60 V started 28 minutes in, because signoff dispatches the rows of the project's own after the
+specification's, and took 69 minutes, so the CI run took 99. At 0.60 V the sense current at the trip
+is about three times that at 0.50 V, the held code ran the ring about 80 % of the time against about
+40 % at 0.50 V, and the run's cost follows the ring's edges. The row reads only the calibrated pump
+output, so its run now ends at 10 ms, the end of the calibration window of the specification,
+instead of running the channel scan to 11.6 ms. The system bench prints channel_error_mv only from a
+run that reaches the settled channel at 11.5 ms. The 10 ms run (signoff sim at ff, after the CI run)
+took 59 minutes and read -0.611 V over 18 whole limit cycles, against -0.610 V in the 11.6 ms run.
+
 8. Calibration logic
 ====================
 

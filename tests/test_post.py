@@ -58,6 +58,21 @@ def test_system_cycle_means_pick_both_ends(tmp_path):
     assert figures["vneg_cycle_high_v"] == pytest.approx(-0.5 + 0.045, abs=2e-3)
 
 
+def test_system_ending_at_10_ms_gives_no_channel_error(tmp_path):
+    def extra(time):
+        done, failed = logic(time)
+        return [done, failed, np.zeros_like(time), np.full_like(time, 0.6)]
+
+    time, vneg, flag = sawtooth(period=1e-3, cycles=12)
+    keep = time <= 10.0e-3
+    vdd = np.full_like(time, 1.8)
+    write(tmp_path / "system.txt", [column[keep] for column in [time, vdd, vneg, flag, *extra(time)]])
+    figures = post.system(tmp_path)
+    assert "channel_error_mv" not in figures
+    assert "scan_vneg_low_v" not in figures
+    assert figures["vneg_v"] == pytest.approx(-0.5, abs=2e-3)
+
+
 def test_system_with_cal_fail_prints_no_row(tmp_path):
     def extra(time):
         done, failed = logic(time, fail=True)

@@ -55,6 +55,7 @@ def regulated(columns, start, stop, least=1):
 # ------------------------------------------------------------------------------
 SCAN_START = 10.0e-3
 SCAN_STOP = 11.0e-3
+CHANNEL_SETTLED = 11.5e-3
 
 
 def system(folder, name="system"):
@@ -69,8 +70,11 @@ def system(folder, name="system"):
         print(f"not measured: cal_done_ms, vneg_v, channel_error_mv ({missing})", file=sys.stderr)
         return figures
     figures["cal_done_ms"] = (done - supply_ready(columns)) * 1e3
-    figures["channel_error_mv"] = (columns["com"][-1] - columns["src0"][-1]) * 1e3
     stop = float(columns["time"][-1])
+    if stop >= CHANNEL_SETTLED:
+        figures["channel_error_mv"] = (columns["com"][-1] - columns["src0"][-1]) * 1e3
+    else:
+        print("not measured: channel_error_mv (the run ends before channel 0 has settled)", file=sys.stderr)
     try:
         mean, ripple, cycles = regulated(columns, done, stop, least=2)
     except wf.WaveformError as missing:

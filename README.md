@@ -54,40 +54,42 @@ rtl/ and runs in ngspice's d_cosim behind the kit buffers.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit 72baa30 on 2026-12-23
-(80 minutes of wall time on 8 cores), except the leakage rows, which come from a run of the leakage
-bench at tt, ss and ff after it was lengthened to 12 ms (own run of `signoff sim` on the commit that follows 72baa30). switch_bank and charge_pump are
-simulated from their extracted layouts (capacitance extraction by signoff), and ring_osc and
-level_detector from their schematics. Each CI run prints its own figures and leaves them in
-build/signoff/mux8/spec/table.md. An empty cell is a row that the run left without a value, and
-signoff/pending gives the reason.
+The figures below come from one run of `.ci/run` on a clean clone at commit b13ab05 on 2026-12-23
+(99 minutes of wall time on 8 cores). switch_bank and charge_pump are simulated from their extracted
+layouts (capacitance extraction by signoff), and ring_osc and level_detector from their schematics.
+Each CI run prints its own figures and leaves them in build/signoff/mux8/spec/table.md. An empty cell
+is a row that the run left without a value, and signoff/pending gives the reason.
 
 | Row | Limit | Bench | tt | ss | ff |
 |---|---|---|---|---|---|
-| function_typical | at most 0.6 mV | walk | 4.9e-05 mV | | |
-| function_corners | at most 0.6 mV | system | -3.5e-05 mV | -4.9e-05 mV | -4.0e-05 mV |
-| pump_output | -0.70 to -0.35 V | system | no whole limit cycle | -0.499 V | -0.506 V |
-| calibration_time | at most 10 ms | system | 8.41 ms | 8.41 ms | 7.41 ms |
+| function_typical | at most 0.6 mV | walk | 9.1e-05 mV | | |
+| function_corners | at most 0.6 mV | system | -3.2e-05 mV | -5.0e-05 mV | -4.0e-05 mV |
+| pump_output | -0.70 to -0.35 V | system | -0.507 V | -0.508 V | -0.506 V |
+| calibration_time | at most 10 ms | system | 7.91 ms | 7.41 ms | 7.41 ms |
 | on_resistance | at most 2 kOhm | on_resistance | | 733 Ohm | |
 | settling | at most 2 us | settling | 0.330 us | 0.323 us | 0.325 us |
-| leakage, 70 C | at most 200 pA | leakage | 4.54 pA | 4.61 pA | 4.53 pA |
-| leakage_reduction, 70 C | at least 5 | leakage | 22.4 (not a row) | 9.6 (not a row) | 63.0 |
-| supply_current | at most 100 nA (stretch 50 nA) | supply | 36.6 nA, analog part only | | |
+| leakage, 70 C | at most 200 pA | leakage | 4.53 pA | 4.61 pA | 4.55 pA |
+| leakage_reduction, 70 C | at least 5 | leakage | 22.4 (not a row) | 9.6 (not a row) | 62.8 |
+| leakage_reduction_typical, 27 C (stretch) | at least 20 | leakage | 953 (0.0076 pA) | | |
+| supply_current | at most 100 nA (stretch 50 nA) | supply | 33.7 nA, analog part only | | |
 | regulation_ripple | at most 100 mV | regulation | 55.0 mV | 45.0 mV | 53.6 mV |
 | regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.538 to -0.485 V | | |
 | startup, 1 us and 1 ms ramps | at most 200 us | startup | 14.1 and 2.1 us | 37.2 and 3.9 us | 6.0 and 2.8 us |
 | pump_forward_bias (own) | at most 250 mV | regulation | 134 mV | 150 mV | 154 mV |
-| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | no whole limit cycle | -0.509 and -0.483 V | -0.529 and -0.446 V |
+| pump_output_cycle_low and high (own) | -0.70 to -0.35 V | system | -0.511 and -0.504 V | -0.509 and -0.505 V | -0.510 and -0.500 V |
+| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.531 and -0.482 V | -0.525 and -0.485 V | -0.529 and -0.446 V |
 | pump_output_vref_high (own) | -0.70 to -0.35 V | system, vref 0.60 V | | | -0.610 V |
 | late_reset_vneg (own) | -0.70 to -0.35 V | late_reset | | | -0.510 V |
+| detector_delay (own) | 1.5 code-7 periods | detector | 8.16 us | 17.14 us (limit 16.9) | 5.13 us |
 
-The supply bench splits the tt figure into 20.2 nA with the ring stopped and 58.5 nA while it runs,
-which it does 42 % of the time. The stretch row leakage_reduction_typical (tt, 27 C) has no value in
-the 12 ms run: the leakage there is a few femtoamps, and its mean over the window came out at -0.3 fA,
-which the bench refuses (the 11 ms run at 72baa30 read 0.013 pA and a reduction of 563). The drawn blocks have rows of their own in their analog
-configurations: one channel's on-resistance is 350, 781 and 265 Ohm (switch_bank, tt, ss and ff),
-and the pump gives 4.56, 5.39 and 3.25 nA at -0.5 V with 50 kHz phases (charge_pump), both from the
-extracted layouts. Every unmet or unmeasured row stands in signoff/pending with its reason.
+The search held code 1 at every corner, and at ff with vref at 0.60 V. The supply bench splits the
+tt figure into 22.5 nA with the ring stopped and 50.5 nA while it runs, which it does 38 % of the
+time. The pump_output_vref_high figure comes from the system run to 11.6 ms. That run was the longest
+of the CI run, about 69 minutes, and the row's run now ends at 10 ms, the end of the calibration
+window (-0.611 V in 59 minutes, own run of `signoff sim` at ff on the commit that follows b13ab05). The drawn blocks have rows of their own in their analog configurations: one channel's
+on-resistance is 350, 781 and 265 Ohm (switch_bank, tt, ss and ff), and the pump gives 4.56, 5.39
+and 3.25 nA at -0.5 V with 50 kHz phases (charge_pump), both from the extracted layouts. Every unmet
+or unmeasured row stands in signoff/pending with its reason.
 
 The two drawn layouts are shown below (`make plots`, from the GDS that `make layout` writes).
 
