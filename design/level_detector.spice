@@ -85,6 +85,11 @@ xpull3     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42
 xpull4     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xphys0     compare  smirror  extra    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpswitch   extra    n3       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switch's channel charge, left on extra as it opens, drove the unit
+* harder for a moment and lifted compare about 20 mV against the release.
+* A dummy of the same size on extra, driven from below, takes that charge
+* back on each release and errs toward compare falling.
+xpdummy    extra    below    extra    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Compare clamp
@@ -140,9 +145,18 @@ xi2s       n2s      rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42
 xi2p       n2       n1       n2s      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2n       n2       n1       vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Schmitt trigger, so that n3 holds its state while n2 is pushed back by
+* the edges that follow it. A plain inverter here flipped back for 0.05 to
+* 0.4 us after a release, with n2 still near its threshold. Feedback devices
+* of L = 4 um put the thresholds at 0.93 and 0.76 V at tt, 0.17 V apart,
+* against at most 25 mV of n2 movement after an edge in system runs.
 xi3p       n3p      n2       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi3g       n3       guard    n3p      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi3n       n3       n2       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3q       n3q      n2       n3p      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3pf      vss      n3       n3p      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3g       n3       guard    n3q      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3n       n3m      n2       vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3m       n3       n2       n3m      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3nf      vdd      n3       n3m      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output, drives the kit buffer with edges of 20 to 70 ns in corner runs
 xpbelow    below    n3       vdd      vdd   sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -260,6 +260,28 @@ p-well junctions, and once the ring started within microseconds of the ramp, the
 detector's sense well holds nfets only, so its deep n-well, the largest of the three junctions, is
 now tied to vss, and the same run reads 190.7 mV.
 
+3.9 Bounces of below after a release
+------------------------------------
+
+In system runs below fell at the release trip, rose again 0.05 to 0.2 us later and fell once more
+(8 such pairs in the first 1.3 ms of the system bench at tt with vref at 0.60 V, none in the 5.4 ms
+at 0.50 V on the same design). The ring's restart played no part, because the first window edge
+came about 0.5 us after the release. The hysteresis unit's switch caused it. As n3 rose, the
+switch's channel charge went onto its source node, which rose 45 mV above vdd and drove the unit
+harder for a moment, so compare rose 24 mV against the release. n1 fell back 50 mV, and n2, which
+was still passing the threshold of a plain inverter on its starved pull-up, turned n3 over again.
+A Schmitt trigger in place of that inverter alone left 2 bounces in the same window, because the
+kick then lifted n2 by 0.25 V, past its upper threshold.
+
+A dummy pfet of the switch's size now sits on the switch's source node, driven from below, and
+takes the charge back on each release. In the same runs compare no longer moves at either edge,
+and n2 moves back by at most 25 mV after an edge. The Schmitt trigger stays, with thresholds 0.17 V
+apart at tt, as margin for the edges that follow n3. The system bench at tt (0.50 and 0.60 V, to
+1.3 ms) and at ss and ff (0.50 and 0.60 V, to 2 ms) showed no pulse of below shorter than 2 us.
+In the detector bench the dummy slows the assert edge by 0.66 us at tt (8.82 against 8.16 us), for a
+cause that no run has traced yet, and the Schmitt trigger adds 0.25 us at ss (17.39 against
+17.14 us). The ff delay did not move.
+
 4. Charge pump
 ==============
 

@@ -80,7 +80,23 @@ def test_system_with_cal_fail_prints_no_row(tmp_path):
 
     regulated_run(tmp_path, "system.txt", extra)
     figures = post.system(tmp_path)
-    assert figures == {"cal_fail": 1.0}
+    assert figures == {"cal_fail": 1.0, "below_short_pulses": 0.0}
+
+
+def test_system_counts_bounces_of_below_and_refuses_its_cycles(tmp_path):
+    def extra(time):
+        done, failed = logic(time)
+        return [done, failed, np.full_like(time, 0.6), np.full_like(time, 0.6)]
+
+    time, vneg, flag = sawtooth(period=1e-3, cycles=12)
+    # a release followed by a 0.5 us rise, and a 1 us drop inside a high pulse
+    flag = np.where((time > 6.61e-3) & (time < 6.6105e-3), 1.8, flag)
+    flag = np.where((time > 8.52e-3) & (time < 8.521e-3), 0.0, flag)
+    write(tmp_path / "system.txt", [time, np.full_like(time, 1.8), vneg, flag, *extra(time)])
+    figures = post.system(tmp_path)
+    assert figures["below_short_pulses"] == 2
+    assert "vneg_v" not in figures
+    assert figures["cal_done_ms"] == pytest.approx(4.05, abs=1e-3)
 
 
 def test_system_without_two_cycles_leaves_vneg_unmeasured(tmp_path):

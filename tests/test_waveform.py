@@ -63,6 +63,34 @@ def test_cycle_figures_need_a_whole_cycle():
         wf.cycle_figures(time, vneg, flag, 1.8, 0, 50e-6)
 
 
+def bounced(time, flag, at, width):
+    """The flag inverted for width seconds from at."""
+    inside = (time >= at) & (time < at + width)
+    return np.where(inside, 1.8 - flag, flag)
+
+
+def test_short_pulses_of_either_level():
+    time = np.linspace(0, 100e-6, 100001)
+    flag = np.where((time > 10e-6) & (time < 11.5e-6), 1.8, 0.0)
+    flag = np.where((time > 30e-6) & (time < 32.5e-6), 1.8, flag)
+    flag = np.where((time > 50e-6) & (time < 70e-6), 1.8, flag)
+    flag = np.where((time > 60e-6) & (time < 61.9e-6), 0.0, flag)
+    flag = np.where((time > 65e-6) & (time < 67.1e-6), 0.0, flag)
+    assert wf.short_pulses(time, flag, 1.8, 0, time[-1]) == pytest.approx([10e-6, 60e-6], abs=2e-9)
+    assert len(wf.short_pulses(time, flag, 1.8, 0, time[-1], shortest=1e-6)) == 0
+    assert len(wf.short_pulses(time, flag, 1.8, 0, time[-1], shortest=4e-6)) == 6
+
+
+def test_whole_cycles_refuse_a_bounce_in_either_order():
+    time, vneg, flag = sawtooth()
+    low_bounce = bounced(time, flag, 252e-6, 0.3e-6)
+    high_bounce = bounced(time, flag, 430e-6, 0.2e-6)
+    for broken in (low_bounce, high_bounce, bounced(low_bounce, high_bounce, 0, 0)):
+        with pytest.raises(wf.WaveformError, match="shorter than 2 us"):
+            wf.cycle_figures(time, vneg, broken, 1.8, 0, time[-1])
+    assert wf.cycle_figures(time, vneg, flag, 1.8, 0, time[-1])[2] == 5
+
+
 def test_time_average_uses_the_steps():
     time = np.array([0.0, 1.0, 3.0])
     value = np.array([0.0, 2.0, 2.0])

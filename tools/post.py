@@ -64,6 +64,10 @@ def system(folder, name="system"):
     columns = wf.read_wrdata(folder / f"{name}.txt", names)
     level = supply_level(columns)
     figures = {"cal_fail": float(columns["cal_fail"][-1] > level / 2)}
+    # below, from supply rise to the end of the run, search included
+    bounces = wf.short_pulses(columns["time"], columns["below"], level, supply_ready(columns),
+                              float(columns["time"][-1]))
+    figures["below_short_pulses"] = float(len(bounces))
     try:
         done = calibrated(columns, level)
     except wf.WaveformError as missing:

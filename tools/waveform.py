@@ -78,8 +78,26 @@ def first_full_swing(time, value, supply, after=0.0):
 # ------------------------------------------------------------------------------
 # Limit cycles
 # ------------------------------------------------------------------------------
+SHORTEST_PULSE = 2e-6
+
+
+def short_pulses(time, flag, supply, start, stop, shortest=SHORTEST_PULSE):
+    """Start times of the pulses of a logic flag, either level, shorter than shortest in a window."""
+    level = supply / 2
+    edges = np.sort(np.concatenate((crossings(time, flag, level), crossings(time, flag, level, rising=False))))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    return edges[:-1][np.diff(edges) < shortest]
+
+
 def whole_cycles(time, flag, supply, start, stop):
-    """Rising edges of a logic flag between start and stop; each pair bounds one limit cycle."""
+    """Rising edges of a logic flag between start and stop; each pair bounds one limit cycle.
+
+    A flag that bounces has no cycle count, so a pulse shorter than SHORTEST_PULSE is refused.
+    """
+    bounces = short_pulses(time, flag, supply, start, stop)
+    if len(bounces):
+        raise WaveformError(f"{len(bounces)} pulses of the flag shorter than {SHORTEST_PULSE * 1e6:g} us "
+                            f"between {start:g} s and {stop:g} s, the first at {bounces[0]:.6g} s")
     edges = crossings(time, flag, supply / 2)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 2:
