@@ -68,23 +68,37 @@ xcbias     ibias    enable   dbias    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42
 * ------------------------------------------------------------------------------
 * Sense mirror
 * ------------------------------------------------------------------------------
-* Units of L = 2 um keep the gate load of smirror near 20 fF, a pole of about
-* 0.2 us at ff against the 2.5 to 9 us that the sense stack takes to pass a
-* 10 mV step to its drain (ff to ss in step runs).
-xsdiode0   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsdiode1   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Units of L = 3.5 um hold the sense share of the trip spread near that of
+* the reference side, with about 12 um2 of gate on smirror. At L = 4 um the
+* ss delay was 17.69 us, against 17.21 us at 3.5 um (detector bench).
+xsdiode0   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdiode1   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Five units against three reference units, and a sixth while below is high,
-* so the trip moves by ln(6/5) of sense current (11 to 15 mV in corner runs).
-* The sixth unit is switched from n3 to keep its gate off the current-limited
-* n1 node.
-xpull0     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull1     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull2     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull3     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull4     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphys0     compare  smirror  extra    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpswitch   extra    n3       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Six units against the three reference currents of the pull-downs put the
+* fall trip where the sense current equals the reference current. With five
+* units the fall trip sat at 1.2 reference currents, and at ff its samples
+* reached -0.666 V with vref at 0.60 V.
+xpull0     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull3     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull4     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull5     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Hysteresis
+* ------------------------------------------------------------------------------
+* While below is high a reference copy adds about 0.6 reference currents to
+* compare, so the release comes near 0.8 of the reference current. The copy
+* sits on the static rmirror, where its area costs no speed, and 0.98 x 19 um
+* gives 11 to 13 mV at 0.40 V and 16 to 20 mV at 0.60 V over the tt samples.
+*
+* The switch sits between the copy and compare, so hnode charges to vdd while
+* below is low and its charge pushes compare up when below rises. Switched at
+* its source, the large copy drew charge from compare instead, and below
+* bounced at the assertion in a tt run.
+xrhyst     hnode    rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.98 l=19   nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
+xpswitch   compare  n3       hnode    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Compare clamp
@@ -98,28 +112,38 @@ xpswitch   extra    n3       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42
 xclamp     compare  compare  clampx   vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The diode carries the excess of the sense copy, which grows with |VNEG|, so
-* it is limited to one reference current (two units at half of it). Past that
+* it is limited to one reference current (two pull-down units). Past that
 * compare rises toward vdd, which only happens well beyond the fall trip.
-xclampl0   clampx   nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclampl1   clampx   nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampl0   clampx   nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampl1   clampx   nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Reference mirrors
 * ------------------------------------------------------------------------------
-* The reference diode is two units, so one feed unit passes half the
-* reference current and six pull-down units give three. The half feed pays
-* for the clamp current.
-xrdiode0   rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrdiode1   rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrfeed     nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pfet units set most of the trip spread of the first cut, one feed unit
+* against two diode units of 0.42 x 2 um. Made nine times larger, they alone
+* cut the spread of the 0.60 V trip over the tt samples from 54 to 32 mV (one
+* sigma). Two feed units against two diode units, each 0.84 x 20 um, now pass
+* the whole reference current. rmirror is static, so only the start-up sees
+* the gate load.
+xrdiode0   rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84 l=20   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdiode1   rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84 l=20   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrfeed0    nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84 l=20   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrfeed1    nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84 l=20   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-xndiode    nmirror  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulldown0 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulldown1 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulldown2 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulldown3 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulldown4 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpulldown5 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two diode units carry the reference current, so six pull-down units give
+* three. L = 4 um doubles the unit area of the first cut. The drains of the
+* pull-downs stay 0.42 um wide, because compare carries them. Longer units
+* let compare rest lower, and with L = 8 um the tt delay was 8.78 us against
+* 8.16 us at 4 um.
+xndiode0   nmirror  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xndiode1   nmirror  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown0 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown1 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown2 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown3 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown4 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpulldown5 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output stages
@@ -129,14 +153,17 @@ xpulldown5 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42
 * where compare rests while below is low. L = 0.25 um holds n1 under 20 mV
 * with compare on the clamp at ff, where L = 0.5 um left n1 at 0.23 V and the
 * next stage conducting.
-xlimit0    n1       rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlimit1    n1       rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The limit units have the W/L of the rmirror units, so the two carry one
+* reference current. Limit units 1.68 um wide slowed the fall edge by about
+* 4 us at tt, through their drain on n1.
+xlimit0    n1       rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=10   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlimit1    n1       rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=10   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfirst     n1       compare  vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * n2 reads the slow n1 through an lvt nfet, so n1 has to rise only to 0.38 to
 * 0.45 V. The pull-up is starved from rmirror to bound the current through the
-* stage while n1 passes that level.
-xi2s       n2s      rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stage while n1 passes that level. L = 2.5 um gives it four rmirror units.
+xi2s       n2s      rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=2.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2p       n2       n1       n2s      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2n       n2       n1       vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
