@@ -64,6 +64,9 @@ let half = 0.5 * vsupply
 * ------------------------------------------------------------------------------
 * Each failed measure leaves its sentinel, and a figure is printed only when
 * every measure that it rests on has replaced its sentinel.
+* A hysteresis is printed only when both trips lie on the 25 mV/ms part of
+* the triangle, within 70 mV of -vref, because a trip on the fast segment
+* reads the lag of the detector as well.
 let missing = -1e30
 
 alterparam vref_level = 0.4
@@ -77,6 +80,12 @@ if fall_040 > missing
   if rise_040 > missing
     let trip_040_v = 0.5 * (fall_040 + rise_040)
     echo "trip_040_v = $&trip_040_v"
+    if abs(fall_040 + 0.4) < 0.07
+      if abs(rise_040 + 0.4) < 0.07
+        let hysteresis_040_mv = 1e3 * (rise_040 - fall_040)
+        echo "hysteresis_040_mv = $&hysteresis_040_mv"
+      end
+    end
   end
 end
 
@@ -91,6 +100,12 @@ if fall_060 > missing
   if rise_060 > missing
     let trip_060_v = 0.5 * (fall_060 + rise_060)
     echo "trip_060_v = $&trip_060_v"
+    if abs(fall_060 + 0.6) < 0.07
+      if abs(rise_060 + 0.6) < 0.07
+        let hysteresis_060_mv = 1e3 * (rise_060 - fall_060)
+        echo "hysteresis_060_mv = $&hysteresis_060_mv"
+      end
+    end
   end
 end
 
