@@ -131,6 +131,12 @@ xrdiode1   rmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84
 xrfeed0    nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84 l=20   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrfeed1    nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84 l=20   nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* The gate area couples rmirror to vdd, and on a 1 us supply ramp it came
+* down on one reference current, so the first pump clock came 62 us after
+* the ramp at tt (startup bench). About 200 fF to vss start it on the strong
+* side instead (12 us at tt, 38 us at ss).
+XRC        rmirror  vss      sky130_fd_pr__cap_mim_m3_1  w=10 l=10
+
 * Two diode units carry the reference current, so six pull-down units give
 * three. L = 4 um doubles the unit area of the first cut. The drains of the
 * pull-downs stay 0.42 um wide, because compare carries them. Longer units
@@ -138,6 +144,9 @@ xrfeed1    nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84
 * 8.16 us at 4 um.
 xndiode0   nmirror  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndiode1   nmirror  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* about 50 fF to vdd start nmirror above its level on a fast supply ramp
+XNC        nmirror  vdd      sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 xpulldown0 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpulldown1 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpulldown2 compare  nmirror  vss      vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
