@@ -68,22 +68,22 @@ xcbias     ibias    enable   dbias    vss   sky130_fd_pr__nfet_g5v0d10v5  w=0.42
 * ------------------------------------------------------------------------------
 * Sense mirror
 * ------------------------------------------------------------------------------
-* Units of L = 3.5 um hold the sense share of the trip spread near that of
-* the reference side, with about 12 um2 of gate on smirror. At L = 4 um the
-* ss delay was 17.69 us, against 17.21 us at 3.5 um (detector bench).
-xsdiode0   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsdiode1   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Units of L = 4.5 um put about 15 um2 of gate on smirror. The sense units
+* now set most of the trip spread, and longer ones slow the ss delay (16.7 us
+* at L = 3.5 um, 16.9 us at 4.5 um, detector bench).
+xsdiode0   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdiode1   smirror  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Six units against the three reference currents of the pull-downs put the
 * fall trip where the sense current equals the reference current. With five
 * units the fall trip sat at 1.2 reference currents, and at ff its samples
 * reached -0.666 V with vref at 0.60 V.
-xpull0     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull1     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull2     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull3     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull4     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull5     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=3.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull0     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull3     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull4     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull5     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Hysteresis
