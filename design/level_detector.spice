@@ -100,6 +100,12 @@ xpull5     compare  smirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42
 xrhyst     hnode    rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.98 l=19   nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
 xpswitch   compare  n3       hnode    vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* n3 rising at a release couples through the switch's gate overlap and lifted
+* compare 27 mV at vref 0.40 V, where compare recovers on tenths of a nA, and
+* below turned over again for 1 us. A dummy of the switch's size on compare,
+* gated by below, carries the opposite edge at each change.
+xpdummy    compare  below    compare  vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ------------------------------------------------------------------------------
 * Compare clamp
 * ------------------------------------------------------------------------------
@@ -180,7 +186,7 @@ xi2n       n2       n1       vss      vss   sky130_fd_pr__nfet_01v8_lvt   w=0.42
 * the edges that follow it. A plain inverter here flipped back for 0.05 to
 * 0.4 us after a release, with n2 still near its threshold. Feedback devices
 * of L = 4 um put the thresholds at 0.93 and 0.76 V at tt, 0.17 V apart,
-* against at most 25 mV of n2 movement after an edge in system runs.
+* against at most 74 mV of n2 movement after an edge in system runs.
 xi3p       n3p      n2       vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3q       n3q      n2       n3p      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3pf      vss      n3       n3p      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

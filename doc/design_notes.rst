@@ -245,11 +245,64 @@ vref at 0.5 V against 35 pA before (guard_idd_na). Settings off the corners' own
 3.7 Spread of the trip over mismatch
 ------------------------------------
 
-Eight fixed-seed samples at tt gave falling trips from -0.484 to -0.603 V and hysteresis from 7.9 to
-33.6 mV (detector bench, schematic), with 3.5 nA of sense current in the sample at -0.603 V. The trip
-stays inside the pump output range, but the spread is larger than the matched stacks alone would
-give. The small 5 V mirror units and the lvt first stage are the likely cause; no run has separated
-them yet.
+Over eight fixed-seed samples the first detector tripped from -0.736 to -0.577 V with vref at 0.60 V
+at tt (54 mV, one sigma) and from -0.758 to -0.579 V at ff (detector bench). The kit models only
+threshold mismatch, so each group was enlarged ninefold in a run of its own at tt. The reference
+pfets (two diode units and one feed unit of 0.42 x 2 um) took the sigma to 32 mV, the nfet mirror to
+50 mV, the sense mirror to 49 mV, and the first stage and clamp left it at 55 mV. Trips beyond 70 mV
+from -vref were read on the fast part of the triangle, which also inflated the hysteresis of those
+samples to 28 to 37 mV. The bench now prints the hysteresis at 0.40 and 0.60 V only from trips on
+the slow part.
+
+The reference pfets are now two diode and two feed units of 0.84 x 20 um, the nfet mirror has two
+diode units of 0.42 x 4 um, and the sense mirror has two diode and six pull units of 0.42 x 4.5 um.
+The six pulls put the fall trip where the sense current equals the reference current. The sixth sense
+unit that gave the hysteresis is replaced by a 0.98 x 19 um copy on rmirror, which a switch joins to
+compare while below is high. The detector bench with 8 samples gave the figures below, before the
+Schmitt stage of Section 3.9 was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - fall trip, vref 0.40 V
+     - -0.423 to -0.392 V
+     - -0.427 to -0.392 V
+   * - fall trip, vref 0.60 V
+     - -0.636 to -0.573 V (19 mV sigma)
+     - -0.644 to -0.573 V (22 mV sigma)
+   * - hysteresis at 0.40 V
+     - 9.9 to 13.7 mV
+     - 10.0 to 13.0 mV
+   * - hysteresis at 0.60 V
+     - 16.6 to 20.8 mV
+     - 21.1 to 25.3 mV
+
+A second draw of samples (seed 2) gave 13 mV at tt and 15 mV at ff at 0.60 V, so the sigma of about
+15 mV that the ripple budget assumes is not shown by the fixed draw. The delay was 8.21, 16.9 and
+4.69 us at tt, ss and ff. The hysteresis is a current ratio, so it follows the slope of the stacks,
+which at ff is twice as steep at 0.40 V as at 0.60 V. The nominal ff run already gives 11.8 and
+23.1 mV, and 10 to 20 mV at both ends of the reference range needs a hysteresis of another kind.
+The attempts:
+
+1. Reference units made larger with the same single feed and the same ratios gave 17 mV at tt, with
+   the hysteresis spread from 8.7 to 14.8 mV by the small sixth sense unit.
+2. A pull-down unit switched at its source from n3 moved the hysteresis to the static side, but the
+   switch's channel charge pulled compare down at every assertion, and below bounced (no hysteresis
+   in 6 of 8 samples). The large rmirror copy switched at its source drew charge from compare the same
+   way, and the tt delay rose to 11.2 us. The switch now sits between the copy and compare, and the
+   precharged node pushes compare up instead.
+3. With the fall trip at 1.2 reference currents one ff sample tripped at -0.666 V. Four diode and
+   eleven pull units (fall trip at 1.09) with a 16 um nfet mirror took 11.2 us at tt. Pull-downs of
+   2 um against diode units of 8 um ran fast but drifted the trip 17 mV deeper at ff. Each fall in
+   trip current slowed the ss delay (19.2 us at 0.89 reference currents).
+
+The large rmirror then followed vdd through its gate area on a 1 us ramp and came down on one
+reference current, and the first pump clock came 62 us after the ramp at tt (startup bench). About
+200 fF from rmirror to vss and 50 fF from nmirror to vdd start both mirrors on their strong side
+(12.3, 32.7 and 4.9 us at tt, ss and ff).
 
 3.8 Supply ramp coupled into VNEG
 ---------------------------------
@@ -264,23 +317,55 @@ now tied to vss, and the same run reads 190.7 mV.
 ------------------------------------
 
 In system runs below fell at the release trip, rose again 0.05 to 0.2 us later and fell once more
-(8 such pairs in the first 1.3 ms of the system bench at tt with vref at 0.60 V, none in the 5.4 ms
-at 0.50 V on the same design). The ring's restart played no part, because the first window edge
-came about 0.5 us after the release. The hysteresis unit's switch caused it. As n3 rose, the
-switch's channel charge went onto its source node, which rose 45 mV above vdd and drove the unit
-harder for a moment, so compare rose 24 mV against the release. n1 fell back 50 mV, and n2, which
-was still passing the threshold of a plain inverter on its starved pull-up, turned n3 over again.
-A Schmitt trigger in place of that inverter alone left 2 bounces in the same window, because the
-kick then lifted n2 by 0.25 V, past its upper threshold.
+(8 such pairs in the first 1.3 ms of the system bench at tt with vref at 0.60 V, none in 5.4 ms at
+0.50 V on the same design). The ring's restart played no part, because the first window edge came
+about 0.5 us after the release. The hysteresis unit's switch, then at the unit's source, caused it.
+As n3 rose, the switch's channel charge went onto the unit's source, which rose 45 mV above vdd and
+drove the unit harder for a moment, so compare rose 24 mV against the release. n1 fell back 50 mV,
+and n2, which was still passing the threshold of a plain inverter on its starved pull-up, turned n3
+over again. A Schmitt trigger in place of that inverter alone left 2 bounces in the same window,
+because the kick then lifted n2 by 0.25 V, past its upper threshold. A dummy pfet on the unit's
+source, driven from below, took the charge back and cleared the bounces, but slowed the tt delay by
+0.66 us.
 
-A dummy pfet of the switch's size now sits on the switch's source node, driven from below, and
-takes the charge back on each release. In the same runs compare no longer moves at either edge,
-and n2 moves back by at most 25 mV after an edge. The Schmitt trigger stays, with thresholds 0.17 V
-apart at tt, as margin for the edges that follow n3. The system bench at tt (0.50 and 0.60 V, to
-1.3 ms) and at ss and ff (0.50 and 0.60 V, to 2 ms) showed no pulse of below shorter than 2 us.
-In the detector bench the dummy slows the assert edge by 0.66 us at tt (8.82 against 8.16 us), for a
-cause that no run has traced yet, and the Schmitt trigger adds 0.25 us at ss (17.39 against
-17.14 us). The ff delay did not move.
+The hysteresis is now a reference copy whose switch sits between the copy and compare (Section 3.7),
+and the Schmitt trigger stays, with thresholds 0.17 V apart at tt, to hold n3 while n2 is pushed back
+by the edges that follow it. With vref at 0.40 V, where compare recovers on tenths of a nanoamp,
+that switch still bounced below: n3 rising coupled through the switch's gate overlap and lifted
+compare 27 mV at the release, n2 came back 0.17 V to the upper threshold, and below rose again for
+1.0 us and fell after 0.6 us (system bench at tt, 2 pairs in 2.6 ms, 16 pulses in 10 ms). A dummy
+pfet of the switch's size on compare, gated by below, now carries the opposite edge, and compare no
+longer moves at either edge. In the system bench at tt with vref at 0.40 V (to 2.6 ms), 0.50 and
+0.60 V (to 1.3 ms) no pulse of below was shorter than 2 us, and n2 moved back by at most 74 mV after
+an edge. The dummy moved the detector delay from 8.60 to 8.66 us at tt and from 4.77 to 4.20 us at
+ff, and left 17.5 us at ss. The waveform tools refuse a cycle count over a flag with a pulse shorter
+than 2 us, and the system bench prints their number (below_short_pulses).
+
+3.10 Ring bias against the reference
+------------------------------------
+
+The ring's bias is a third lvt stack at vref, so the pump's rate follows vref as the sense current
+does. The bias bench reads ibias at vref 0.40, 0.50 and 0.60 V of 0.19, 1.44 and 5.58 nA at tt,
+0.051, 0.58 and 3.20 nA at ss and 0.67, 3.11 and 8.93 nA at ff, a spread of 29, 62 and 13 times. At
+ss with vref at 0.40 V the system bench ends its search in cal_fail at code 7, with VNEG at -0.405 V
+only at 3.86 ms.
+
+A bias that ignored vref set the sink's gates at 4/14 of vdd, from a divider of fourteen
+pfet_01v8_lvt diodes with MIM capacitors to carry it through the ramp, and cut the branch with vref
+through a wide lvt cascode. It held ibias within 11 % from 0.40 to 0.60 V (bias bench) and brought
+the pump-down at ss with vref at 0.40 V from 3.9 to 1.0 ms, and the no-reference, floating-reference,
+startup and oscillator benches still held. The search there still ended in cal_fail, because the
+loop's limit cycle at that load, 2.3 ms before and 4.3 ms with the new bias, is far longer than the
+0.5 ms check period, and a check needs a release in every period. Near the trip VNEG rises by about
+15 mV/ms, so crossing the 17.9 mV hysteresis alone took about 1.2 ms. The same bias broke the search
+at tt with vref at 0.40 V, which held code 6 before. The detector's delay grows as vref falls, and a
+ring that does not slow down with it overshot by about 70 mV, so the limit cycle reached 1.3 ms. At
+ss with vref at 0.60 V it held code 7 against code 0 before, because the sense load grows with vref
+while the bias did not, and because the corners pair the supply with the process it ran the ring 0.49,
+1.24 and 2.05 times as fast as before at ss, tt and ff. A 5 V stack driven by the supply would need
+about 500 devices in series for 0.5 nA, and a threshold-difference loop of lvt against nfet_01v8
+settled reliably only at 3 to 5 nA a branch. The ring bias therefore stays on the vref stack, which
+keeps the ring in step with the detector's speed and its sense load.
 
 4. Charge pump
 ==============

@@ -8,7 +8,8 @@ mux8 Design Review Record
 The plan was reviewed before design work against the specification, by working concrete cases through
 it at the worst corner. The first cut was then read against its netlists and its CI run, and the plan
 was fixed again (R11 to R32, which include the five cases of a second reading of the plan as R18 to
-R22). The table gives the failing case, its severity, the fix and the test or run that now covers it.
+R22). A reading of the CI waveforms and a held-out system run added R35, R36 and R38. The table gives
+the failing case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,32 @@ R22). The table gives the failing case, its severity, the fix and the test or ru
      - minor
      - com is compared with the sensor's own source voltage.
      - function_typical and function_corners rows.
+   * - R35
+     - The detector's trip spread about 50 mV (one sigma) over eight samples at tt with vref at 0.60 V,
+       two ff samples tripped beyond -0.70 V, and the hysteresis ran from 7.9 to 33.6 mV.
+     - major
+     - Reference mirrors of 0.84 x 20 um, sense mirror units of 0.42 x 4.5 um, fall trip at one
+       reference current, and the hysteresis from a reference copy (design notes, spread of the trip).
+       Every sample's trip now lies inside -0.645 to -0.37 V at both ends of the reference range. The
+       trip sigma at 0.60 V (18 mV at tt) and the hysteresis at 0.60 V (up to 25 mV at ff) are still
+       over, with three recorded attempts, because a current-ratio hysteresis follows the slope of the
+       stacks.
+     - detector_trip_vref_low, detector_trip_vref_high, detector_trip_sigma,
+       detector_hysteresis_vref_low and detector_hysteresis_vref_high rows, 8 samples at tt and ff
+       (the last three in signoff/pending).
+   * - R36
+     - below bounced for 0.05 to 0.4 us after a release, so cycle counts took part cycles.
+     - minor
+     - The hysteresis switch no longer drives a unit's source, and a Schmitt stage holds n3 (design
+       notes, bounces of below). The waveform tools refuse a cycle count over a bouncing flag.
+     - below_bounces row (system bench, every corner); pytest cases of a bounce in either direction.
+   * - R38
+     - The ring's bias follows vref as the sense current does, and at ss, 0 C and 1.62 V with vref at
+       0.40 V the search ended in cal_fail.
+     - major
+     - Open. A ring bias that ignores vref brought pump-down there from 3.9 to 1.0 ms, but the search
+       still failed, because the limit cycle at that load (2.3 to 4.3 ms) is far longer than the
+       0.5 ms check period, and the same bias broke the search at tt with vref at 0.40 V. The bias
+       stays on the vref stack (design notes, ring bias against the reference).
+     - pump_output_vref_low and cal_fail_vref_low rows at ss, ring_bias_cut and ring_bias_vref_spread
+       rows (bias bench), all but ring_bias_cut in signoff/pending.
