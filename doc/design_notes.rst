@@ -369,7 +369,10 @@ while the bias did not, and because the corners pair the supply with the process
 1.24 and 2.05 times as fast as before at ss, tt and ff. A 5 V stack driven by the supply would need
 about 500 devices in series for 0.5 nA, and a threshold-difference loop of lvt against nfet_01v8
 settled reliably only at 3 to 5 nA a branch. The ring bias therefore stays on the vref stack, which
-keeps the ring in step with the detector's speed and its sense load.
+keeps the ring in step with the detector's speed and its sense load. With the detector of Section 3.7,
+whose hysteresis at 0.40 V is 10.7 to 12.9 mV, the search at ss with vref at 0.40 V still ended in
+cal_fail at code 7 (CI run at dbe1eaf), so the cure lies in the search's acceptance rule or in the
+VNEG load at that corner, not in the ring.
 
 4. Charge pump
 ==============
@@ -578,6 +581,8 @@ output, so its run now ends at 10 ms, the end of the calibration window of the s
 instead of running the channel scan to 11.6 ms. The system bench prints channel_error_mv only from a
 run that reaches the settled channel at 11.5 ms. The 10 ms run (signoff sim at ff, after the CI run)
 took 59 minutes and read -0.611 V over 18 whole limit cycles, against -0.610 V in the 11.6 ms run.
+With the detector's trip at one reference current (Section 3.7) the same row's run took 38.5 minutes
+in the CI run at dbe1eaf and read -0.591 V over 28 whole limit cycles, and that CI run took 64 minutes.
 
 8. Calibration logic
 ====================

@@ -54,42 +54,51 @@ rtl/ and runs in ngspice's d_cosim behind the kit buffers.
 
 ## 3. Results
 
-The figures below come from one run of `.ci/run` on a clean clone at commit b13ab05 on 2026-12-23
-(99 minutes of wall time on 8 cores). switch_bank and charge_pump are simulated from their extracted
-layouts (capacitance extraction by signoff), and ring_osc and level_detector from their schematics.
-Each CI run prints its own figures and leaves them in build/signoff/mux8/spec/table.md. An empty cell
-is a row that the run left without a value, and signoff/pending gives the reason.
+The figures below come from one run of `.ci/run` on a clean clone at commit dbe1eaf on 2026-12-24
+(64 minutes of wall time on 8 cores, 345 CPU minutes of simulation). switch_bank and charge_pump are
+simulated from their extracted layouts (capacitance extraction by signoff), and ring_osc and
+level_detector from their schematics. Each CI run prints its own figures and leaves them in
+build/signoff/mux8/spec/table.md. An empty cell is a row that the run left without a value, and
+signoff/pending gives the reason.
 
 | Row | Limit | Bench | tt | ss | ff |
 |---|---|---|---|---|---|
-| function_typical | at most 0.6 mV | walk | 9.1e-05 mV | | |
-| function_corners | at most 0.6 mV | system | -3.2e-05 mV | -5.0e-05 mV | -4.0e-05 mV |
-| pump_output | -0.70 to -0.35 V | system | -0.507 V | -0.508 V | -0.506 V |
-| calibration_time | at most 10 ms | system | 7.91 ms | 7.41 ms | 7.41 ms |
+| function_typical | at most 0.6 mV | walk | 4.6e-04 mV | | |
+| function_corners | at most 0.6 mV | system | -3.3e-05 mV | -5.2e-05 mV | 4.8e-04 mV |
+| pump_output | -0.70 to -0.35 V | system | -0.497 V | -0.493 V | -0.495 V |
+| calibration_time | at most 10 ms | system | 7.41 ms | 8.41 ms | 7.41 ms |
 | on_resistance | at most 2 kOhm | on_resistance | | 733 Ohm | |
-| settling | at most 2 us | settling | 0.330 us | 0.323 us | 0.325 us |
-| leakage, 70 C | at most 200 pA | leakage | 4.53 pA | 4.61 pA | 4.55 pA |
-| leakage_reduction, 70 C | at least 5 | leakage | 22.4 (not a row) | 9.6 (not a row) | 62.8 |
-| leakage_reduction_typical, 27 C (stretch) | at least 20 | leakage | 953 (0.0076 pA) | | |
-| supply_current | at most 100 nA (stretch 50 nA) | supply | 33.7 nA, analog part only | | |
-| regulation_ripple | at most 100 mV | regulation | 55.0 mV | 45.0 mV | 53.6 mV |
-| regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.538 to -0.485 V | | |
-| startup, 1 us and 1 ms ramps | at most 200 us | startup | 14.1 and 2.1 us | 37.2 and 3.9 us | 6.0 and 2.8 us |
-| pump_forward_bias (own) | at most 250 mV | regulation | 134 mV | 150 mV | 154 mV |
-| pump_output_cycle_low and high (own) | -0.70 to -0.35 V | system | -0.511 and -0.504 V | -0.509 and -0.505 V | -0.510 and -0.500 V |
-| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.531 and -0.482 V | -0.525 and -0.485 V | -0.529 and -0.446 V |
-| pump_output_vref_high (own) | -0.70 to -0.35 V | system, vref 0.60 V | | | -0.610 V |
-| late_reset_vneg (own) | -0.70 to -0.35 V | late_reset | | | -0.510 V |
-| detector_delay (own) | 1.5 code-7 periods | detector | 8.16 us | 17.14 us (limit 16.9) | 5.13 us |
+| settling | at most 2 us | settling | 0.336 us | 0.324 us | 0.323 us |
+| leakage, 70 C | at most 200 pA | leakage | 4.55 pA | 4.57 pA | 4.53 pA |
+| leakage_reduction, 70 C | at least 5 | leakage | 22.3 (not a row) | 9.6 (not a row) | 63.1 |
+| leakage_reduction_typical, 27 C (stretch) | at least 20 | leakage | 1154 (0.0063 pA) | | |
+| supply_current | at most 100 nA (stretch 50 nA) | supply | 30.2 nA, analog part only | | |
+| regulation_ripple | at most 100 mV | regulation | 47.1 mV | 46.0 mV | 69.4 mV |
+| regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.517 to -0.496 V | | |
+| startup, 1 us and 1 ms ramps | at most 200 us | startup | 12.0 and 2.1 us | 32.7 and 3.9 us | 5.9 and 2.8 us |
+| pump_forward_bias (own) | at most 250 mV | regulation | 135 mV | 155 mV | 168 mV |
+| pump_output_cycle_low and high (own) | -0.70 to -0.35 V | system | -0.500 and -0.495 V | -0.496 and -0.492 V | -0.497 and -0.486 V |
+| scan_vneg_low and high (own) | -0.70 to -0.35 V | system | -0.517 and -0.472 V | -0.503 and -0.475 V | -0.518 and -0.454 V |
+| below_bounces (own) | none shorter than 2 us | system | 0 | 0 | 0 |
+| pump_output_vref_high (own) | -0.70 to -0.35 V | system, vref 0.60 V | | | -0.591 V |
+| pump_output_vref_low (own) | -0.70 to -0.35 V, no cal_fail | system, vref 0.40 V | | cal_fail (pending) | |
+| late_reset_vneg (own) | -0.70 to -0.35 V | late_reset | | | -0.497 V |
+| detector_delay (own) | 1.5 code-7 periods | detector | 8.66 us | 17.5 us (limit 16.9) | 4.20 us |
+| detector_trip_vref_low and high (own) | -0.645 to -0.37 V | detector, 8 samples | -0.417 to -0.398 V and -0.625 to -0.584 V | | -0.421 to -0.400 V and -0.631 to -0.587 V |
+| detector_trip_sigma (own) | at most 15 mV | detector, 8 samples | 12.8 mV | | 13.8 mV |
+| detector_hysteresis_vref_low and high (own) | 10 to 20 mV | detector, 8 samples | 10.7 to 12.9 and 16.6 to 19.7 mV | | 10.7 to 12.6 and 20.7 to 24.4 mV (pending) |
+| ring_bias_vref_spread (own) | at most 2 | bias | 29 | 62 | 13 |
 
-The search held code 1 at every corner, and at ff with vref at 0.60 V. The supply bench splits the
-tt figure into 22.5 nA with the ring stopped and 50.5 nA while it runs, which it does 38 % of the
-time. The pump_output_vref_high figure comes from the system run to 11.6 ms. That run was the longest
-of the CI run, about 69 minutes, and the row's run now ends at 10 ms, the end of the calibration
-window (-0.611 V in 59 minutes, own run of `signoff sim` at ff on the commit that follows b13ab05). The drawn blocks have rows of their own in their analog configurations: one channel's
+The search held code 1 at tt and ff, code 0 at ss, and code 1 at ff with vref at 0.60 V. At ss with
+vref at 0.40 V, the bottom of the rated reference range, the search ends with cal_fail at code 7,
+because the limit cycle at that load is longer than the check period (signoff/pending). The supply
+bench splits the tt figure into 21.7 nA with the ring stopped and 46.9 nA while it runs, which it
+does 33 % of the time. The longest run of the CI run was the system run at ff with vref at 0.60 V,
+38.5 minutes. The drawn blocks have rows of their own in their analog configurations: one channel's
 on-resistance is 350, 781 and 265 Ohm (switch_bank, tt, ss and ff), and the pump gives 4.56, 5.39
-and 3.25 nA at -0.5 V with 50 kHz phases (charge_pump), both from the extracted layouts. Every unmet
-or unmeasured row stands in signoff/pending with its reason.
+and 3.25 nA at -0.5 V with 50 kHz phases (charge_pump), both from the extracted layouts, and both
+configurations end in SIGNOFF PASS. Every unmet or unmeasured row
+stands in signoff/pending with its reason.
 
 The two drawn layouts are shown below (`make plots`, from the GDS that `make layout` writes).
 
