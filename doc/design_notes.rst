@@ -371,8 +371,13 @@ about 500 devices in series for 0.5 nA, and a threshold-difference loop of lvt a
 settled reliably only at 3 to 5 nA a branch. The ring bias therefore stays on the vref stack, which
 keeps the ring in step with the detector's speed and its sense load. With the detector of Section 3.7,
 whose hysteresis at 0.40 V is 10.7 to 12.9 mV, the search at ss with vref at 0.40 V still ended in
-cal_fail at code 7 (CI run at dbe1eaf), so the cure lies in the search's acceptance rule or in the
-VNEG load at that corner, not in the ring.
+cal_fail at code 7 (CI run at dbe1eaf). The bias that ignored vref beside that detector brought VNEG
+to the trip at 1.15 ms, but below then stayed asserted to 6.25 ms while VNEG overshot to -0.47 V, and
+the search again ended in cal_fail at code 7 (system bench at ss, signoff sim on dbe1eaf with that
+bias). A series ceiling, a five-device stack at 4/14 of vdd over the vref stack, read 0.188, 1.03 and
+1.80 nA at tt and 0.049, 0.275 and 0.417 nA at ss at vref 0.40, 0.50 and 0.60 V (bias bench only),
+which keeps the low end but takes the trim margin at ss with 0.60 V. The cure for the ss case lies
+in the search's acceptance rule or in the VNEG load at that corner, not in the ring.
 
 4. Charge pump
 ==============
