@@ -140,7 +140,7 @@ xrfeed1    nmirror  rmirror  vdd      vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.84
 * The gate area couples rmirror to vdd, and on a 1 us supply ramp it came
 * down on one reference current, so the first pump clock came 62 us after
 * the ramp at tt (startup bench). About 200 fF to vss start it on the strong
-* side instead (12 us at tt, 38 us at ss).
+* side instead (12 us at tt, 33 us at ss).
 XRC        rmirror  vss      sky130_fd_pr__cap_mim_m3_1  w=10 l=10
 
 * Two diode units carry the reference current, so six pull-down units give
