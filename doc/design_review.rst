@@ -256,3 +256,9 @@ the failing case, its severity, the fix and the test or run that now covers it.
        stays on the vref stack (design notes, ring bias against the reference).
      - pump_output_vref_low and cal_fail_vref_low rows at ss, ring_bias_cut and ring_bias_vref_spread
        rows (bias bench), all but ring_bias_cut in signoff/pending.
+   * - R39
+     - The datasheet rated vref from 0.40 V, where tt also ends in cal_fail, gave an unresolved 27 C
+       leakage, and omitted the reset timing and the input range.
+     - minor
+     - Datasheet Sections 1, 3 and 4 corrected.
+     - None, documents only.

@@ -10,9 +10,10 @@ in four phases: two gate windows from VNEG to vdd and a plate clock whose edges 
 search sets the oscillator trim to the lowest code at which, in each of three clock periods in a row, the
 detector reports VNEG below the trip in both halves of the period and releases at least once.
 
-mux8 is rated for vref from 0.40 to 0.60 V and for continuous channel changes at up to 10 kHz. A
-change takes 61.8 fC from VNEG at tt and 79.6 fC at ff (bank bench, extracted bank), so faster
-scanning can take more charge than the held trim code delivers.
+mux8 is designed for vref from 0.40 to 0.60 V. With vref at 0.40 V the search ends with cal_fail at tt
+as well as at ss, so mux8 does not calibrate at the bottom of that range (Section 3). mux8 is rated for
+continuous channel changes at up to 10 kHz. A change takes 61.8 fC from VNEG at tt and 79.6 fC at ff
+(bank bench, extracted bank), so faster scanning can take more charge than the held trim code delivers.
 
 The design follows Standby Power Reduction Techniques for Ultra-Low Power Processors (Sections II and IV).
 
@@ -33,6 +34,11 @@ The design follows Standby Power Reduction Techniques for Ultra-Low Power Proces
            +----------------+        | 8 cutoff_driver, 8 mux_switch|<-- in0 ... in7
                                      +-----------------------------+
 ```
+
+The channel inputs in0 to in7 are rated from 0 to 0.6 V, the range that every bench applies. The
+switch is a single NMOS device whose gate is at vdd when it is on, so its overdrive falls as the input
+rises and it does not pass levels towards vdd. An off switch with its input near vdd would also see
+the input plus the depth of VNEG between gate and drain, beyond the rating of the 1.8 V device.
 
 ## 2. Blocks
 
@@ -71,7 +77,7 @@ signoff/pending gives the reason.
 | settling | at most 2 us | settling | 0.336 us | 0.324 us | 0.323 us |
 | leakage, 70 C | at most 200 pA | leakage | 4.55 pA | 4.57 pA | 4.53 pA |
 | leakage_reduction, 70 C | at least 5 | leakage | 22.3 (not a row) | 9.6 (not a row) | 63.1 |
-| leakage_reduction_typical, 27 C (stretch) | at least 20 | leakage | 1154 (0.0063 pA) | | |
+| leakage_reduction_typical, 27 C (stretch) | at least 20 | leakage | not resolved by the transient leakage bench | | |
 | supply_current | at most 100 nA (stretch 50 nA) | supply | 30.2 nA, analog part only | | |
 | regulation_ripple | at most 100 mV | regulation | 47.1 mV | 46.0 mV | 69.4 mV |
 | regulated_output_mismatch | -0.70 to -0.35 V | regulation, 8 samples | -0.517 to -0.496 V | | |
@@ -89,16 +95,17 @@ signoff/pending gives the reason.
 | detector_hysteresis_vref_low and high (own) | 10 to 20 mV | detector, 8 samples | 10.7 to 12.9 and 16.6 to 19.7 mV | | 10.7 to 12.6 and 20.7 to 24.4 mV (pending) |
 | ring_bias_vref_spread (own) | at most 2 | bias | 29 | 62 | 13 |
 
-The search held code 1 at tt and ff, code 0 at ss, and code 1 at ff with vref at 0.60 V. At ss with
-vref at 0.40 V, the bottom of the rated reference range, the search ends with cal_fail at code 7,
-because the limit cycle at that load is longer than the check period (signoff/pending). The supply
-bench splits the tt figure into 21.7 nA with the ring stopped and 46.9 nA while it runs, which it
-does 33 % of the time. The longest run of the CI run was the system run at ff with vref at 0.60 V,
-38.5 minutes. The drawn blocks have rows of their own in their analog configurations: one channel's
-on-resistance is 350, 781 and 265 Ohm (switch_bank, tt, ss and ff), and the pump gives 4.56, 5.39
-and 3.25 nA at -0.5 V with 50 kHz phases (charge_pump), both from the extracted layouts, and both
-configurations end in SIGNOFF PASS. Every unmet or unmeasured row
-stands in signoff/pending with its reason.
+The search held code 1 at tt and ff, code 0 at ss, and code 1 at ff with vref at 0.60 V. With vref at
+0.40 V, the bottom of the reference range, the search ends with cal_fail at code 7 at tt as well as at
+ss, because the limit cycle at that load is longer than the check period (signoff/pending). CI runs this
+case at ss only. At 27 C the selected input's leakage lies far below what the leakage bench's transient
+mean resolves, so the figure that the bench prints for the stretch row is not given. The supply bench
+splits the tt figure into 21.7 nA with the ring stopped and 46.9 nA while it runs, which it does 33 % of
+the time. The longest run of the CI run was the system run at ff with vref at 0.60 V, 38.5 minutes. The
+drawn blocks have rows of their own in their analog configurations: one channel's on-resistance is 350,
+781 and 265 Ohm (switch_bank, tt, ss and ff), and the pump gives 4.56, 5.39 and 3.25 nA at -0.5 V with
+50 kHz phases (charge_pump), both from the extracted layouts, and both configurations end in SIGNOFF
+PASS. Every unmet or unmeasured row stands in signoff/pending with its reason.
 
 The two drawn layouts are shown below (`make plots`, from the GDS that `make layout` writes).
 
@@ -107,6 +114,19 @@ The two drawn layouts are shown below (`make plots`, from the GDS that `make lay
 ![charge_pump layout](doc/charge_pump_layout.png)
 
 ## 4. Use
+
+The calibration figures of Section 3 hold for the start-up timing of the benches. The supply ramps to
+its level in 0.1 ms, rst_n is released 0.3 ms after the ramp starts, and the first rising edge of
+cal_clk (2 kHz) follows 0.2 ms later. That edge comes 0.41 ms after the supply reaches 90 % of its
+level, the point from which the calibration time is counted. The search then runs for a whole number of
+cal_clk periods. Code 7 is accepted at the fifth rising edge at the earliest, and each of the three
+trials that follow takes at most four periods, so cal_done rises at most 16 periods (8.0 ms) after the
+first edge when code 7 passes its first three checks. It did so in the system bench at every corner,
+where the search took 14 periods at tt and ff and 16 at ss. For the calibration to end within 10 ms,
+rst_n must therefore be released, and cal_clk must give its first rising edge after the release, within
+2.0 ms of the supply reaching 90 %. A failed check of code 7 starts its three passes again, and a code 7
+accepted at the last edge of its eight-period wait gives cal_done 21 periods (10.5 ms) after the first
+edge, past 10 ms at any timing.
 
 The project needs the `signoff` command of this machine, with ngspice 45, Icarus Verilog and Yosys.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item
